@@ -1,0 +1,45 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= 8
+CONFIG = signoff/farspan.toml
+export PYTHONPATH := $(CURDIR)/python
+
+RTL = rtl/farspan_sequencer.sv
+
+.PHONY: all setup rtl tables whole test pytest signoff clean
+
+all: rtl tables
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p build && touch $@
+
+rtl: build/rtl/whole.vvp
+
+build/rtl/whole.vvp: benches/whole_stimulus.sv $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ benches/whole_stimulus.sv $(RTL)
+
+tables: build/tables/gmid.csv
+
+build/tables/gmid.csv: python/farspan/tables.py | build/.setup
+	$(PYTHON) -m farspan.tables --out build/tables --jobs $(JOBS)
+
+# whole circuit at the typical corner: calibration, then the sampled codes
+whole: build/.setup rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0 | tee build/whole_tt.log
+	@grep -h -E '^(trim_bit[0-9]+_steps|done_cycles|dnl_bit[0-9]+_lsb|dnl_msb_lsb|inl_pts_lsb|idd_ua) = ' \
+		build/signoff/farspan.sim.whole/spec/whole/tt/run.log
+
+pytest: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: build/.setup all
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

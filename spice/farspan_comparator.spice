@@ -1,0 +1,134 @@
+.subckt farspan_comparator VIN AZ STROBE CALEN DEC ICMP VDD VSS
+
+* control inverters
+xcalb calb CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcalbp calb CALEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcali cal calb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the filter gate
+xcalip cal calb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xazb azb AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazbp azb AZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xazi az azb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xazip az azb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstbb stbb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstbbp stbb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstbi stb stbb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch tail and four resets
+xstbip stb stbb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias from ICMP, off without CALEN
+xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ua diode, vsg kept low for the ss_cold headroom of ICMP
+xsb pb cal ICMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet because pb sits below mid-supply
+xpu pb cal VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpm nb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:5, 2 ua into the nfet diode
+xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of every tail
+xnoff nb calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input low-pass, only during calibration
+xsfn VIN cal vs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ transmission gate well below rf over 0.06 to 1 v
+xsfp VIN calb vs VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrf vs vf VSS sky130_fd_pr__res_high_po w=1.41 l=37 $ tau 0.8 us with cf and cin
+xcf vf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=48 mult=48 $ 61 pf, sets the filter kt/c
+xcin vf g1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24 mult=24 $ 30 pf offset store
+xsfd VSS cal vsd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=37
+xcfd vfd VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=48 mult=48
+xcd vfd g1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24 mult=24 $ full dummy network, so that tail and bias noise stay common-mode
+cwvf vf VSS 20f $ wire estimate
+cwg1p g1p VSS 10f $ wire estimate
+cwg1n g1n VSS 10f $ wire estimate
+cwvfd vfd VSS 20f $ wire estimate
+
+* first stage
+xt1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
+xm1p d1p g1p s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion, gm/id about 23, area against flicker noise
+xm1n d1n g1n s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xr1p VDD d1p VSS sky130_fd_pr__res_high_po w=0.69 l=255 $ 120 k, 0.6 v drop, gain about 13
+xr1n VDD d1n VSS sky130_fd_pr__res_high_po w=0.69 l=255
+vz1p d1p z1p dc 0 $ zero-volt probe, opened by the loop-gain testbench
+vz1n d1n z1n dc 0
+xa1pn g1p az z1p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1pp g1p azb z1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1nn g1n az z1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1np g1n azb z1n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2p d1n g2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 $ 5 pf, its kt/c divided by the first gain
+xc2n d1p g2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
+xc1x d1p d1n sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2 mult=2 $ 2.7 pf, pole near 240 khz bounds the noise band
+cwd1p d1p VSS 10f $ wire estimate
+cwd1n d1n VSS 10f $ wire estimate
+
+* second stage
+xt2 s2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua
+xm2p d2p g2p s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2n d2n g2n s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xr2p VDD d2p VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
+xr2n VDD d2n VSS sky130_fd_pr__res_high_po w=0.69 l=637
+vz2p d2p z2p dc 0
+vz2n d2n z2n dc 0
+xa2pn g2p az z2p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2pp g2p azb z2p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2nn g2n az z2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2np g2n azb z2n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3p d2n g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
+xc3n d2p g3n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2x d2p d2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ pole near 500 khz
+cwd2p d2p VSS 5f $ wire estimate
+cwd2n d2n VSS 5f $ wire estimate
+cwg2p g2p VSS 5f $ wire estimate
+cwg2n g2n VSS 5f $ wire estimate
+
+* third stage
+xt3 s3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua
+xm3p d3p g3p s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3n d3n g3n s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xr3p VDD d3p VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
+xr3n VDD d3n VSS sky130_fd_pr__res_high_po w=0.69 l=637
+vz3p d3p z3p dc 0
+vz3n d3n z3n dc 0
+xa3pn g3p az z3p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3pp g3p azb z3p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3nn g3n az z3n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3np g3n azb z3n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwd3p d3p VSS 5f $ wire estimate
+cwd3n d3n VSS 5f $ wire estimate
+cwg3p g3p VSS 5f $ wire estimate
+cwg3n g3n VSS 5f $ wire estimate
+
+* strongarm latch, rises on d3n when the filtered input rose
+xlt tail stb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1 x1 d3n tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset kept near 5 mv for the gain ahead
+xl2 x2 d3p tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 outa outb x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 outb outa x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl5 outa outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl6 outb outa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5 outa stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr6 outb stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr7 x1 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr8 x2 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwouta outa VSS 3f $ wire estimate
+cwoutb outb VSS 3f $ wire estimate
+
+* latch output inverters, equal loads on outa and outb
+xia sa outa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiap sa outa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib sb outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xibp sb outb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* nor sr latch, set by sa
+xs1n q sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p ps1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs2p q qb ps3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs5p ps3 calb ps1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ cleared while calen is low, so dec starts at 0
+xs5n q calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3n qb sa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4n qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3p ps2 sa VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs4p qb q ps2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* output driver, with a matching load on q
+xon DEC qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop DEC qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn qd q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqp qd q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends farspan_comparator
