@@ -2,6 +2,9 @@ FarSpanRefDac comparator with the buffer and its low-pass in front
 
 .param ltop=42 lbot=42 step=0
 
+* gear, because the trapezoidal rule can step the latch across its regeneration
+.options method=gear
+
 * reference, bias current and supply, trim outputs returned to vdd
 vdd vdd 0 {vdd}
 vref vrefs 0 0.5

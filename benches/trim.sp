@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 * bench sources
 vrefs vrefs 0 0.5
 rref vrefs vref 0.1
-ibias ibias 0 10u
+ibias 0 ibias 10u
 rbias ibias 0 10meg
 cbias ibias 0 1p
 

@@ -16,11 +16,18 @@ rclk_source clk_ideal clk 200
 vrst rst_n 0 pulse(0 {vdd} 4u 10n 10n 1 2)
 vspan span 0 {vdd}
 
+* logic threshold for the measures
+.csparam half_supply={vdd / 2}
+
 * load
 cload vout 0 10p
 rload vout 0 20k
 
 xcore vdd 0 vref vrefn ibias vout clk clki b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 bt t8_1 t8_2 t8_4 t8_8 t8_16 t8_h t9_1 t9_2 t9_4 t9_8 t9_16 t9_h t10_1 t10_2 t10_4 t10_8 t10_16 t10_h t11_1 t11_2 t11_4 t11_8 t11_16 t11_h az strobe calen gain2 dec farspan_core
+
+* The trapezoidal rule can step the comparator's latch across its regeneration into the wrong
+* state, so the run integrates with gear.
+.options method=gear
 
 * sequencer through d_cosim
 abridge_in [dec span rst_n clki] [d_dec d_span d_rst_n d_clk] logic_in
@@ -35,7 +42,7 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_t11_h d_t11_16 d_t11_8 d_t11
 set xtrtol=7
 save v(vout) v(done) i(vdd)
 tran 50n 271u
-meas tran t_done when v(done)={vdd / 2} rise=1
+meas tran t_done when v(done)=$&half_supply rise=1
 meas tran v255 avg v(vout) from=209.8u to=210.8u
 meas tran v256 avg v(vout) from=215.8u to=216.8u
 meas tran v511 avg v(vout) from=221.8u to=222.8u
@@ -49,7 +56,7 @@ meas tran v2730 avg v(vout) from=263.8u to=264.8u
 meas tran v4095 avg v(vout) from=269.8u to=270.8u
 meas tran idd avg i(vdd) from=269.8u to=270.8u
 
-let done_cycles = round((t_done - 3u) / 2u)
+let done_cycles = floor((t_done - 3u) / 2u + 0.5)
 let lsb = (v4095 - v256) / 3839
 let inl_pts_lsb = 0
 foreach code 255 256 511 512 1023 1024 1365 2047 2048 2730 4095

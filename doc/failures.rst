@@ -23,3 +23,87 @@ Trim cells and the kit's mult
    The kit's transistor subcircuits take ``mult`` only as a mismatch scale, so every binary trim
    cell came out equal to the unit current. Each multiplied device now carries both ``mult=N`` and
    ``m=N``.
+
+Buffer and bias
+---------------
+
+Fold nodes too low
+   The first cut of the folded cascode put its fold nodes at 0.12 V, which left the first stage at
+   38 dB and the chord deviation at 0.55 LSB. Wider sinks and a lower-gm cascode bias diode lifted
+   the fold nodes.
+
+Chord deviation of 0.127 LSB at ff_hot
+   Cascodes at L = 0.5 um left the first stage near 61 dB. The cascodes went to L = 1 um, the sinks
+   to L = 2 um with degeneration, and the output nfet was widened.
+
+Output noise of 55 uVrms
+   The fold sinks had more gm than the input pair and made 70 % of the output noise. They were
+   widened and degenerated with 20 kohm of res_high_po, with a cascode bias built as a replica of
+   that drop, and the top pfet sources got 60 kohm of degeneration. The output noise fell to
+   about 21 uVrms at tt.
+
+Input pair in triode at code 256 at ff_hot
+   The resistor replica in the cascode bias raised the fold nodes too far after the degeneration
+   change. A wider cascode bias diode brought them back to about 0.1 V above what the sinks need.
+
+Slow loop bench
+   Every DC operating point under the ngspice compatibility mode that the sign-off sets goes through
+   gmin stepping, so a fine DC sweep of the closed loop took 72 s. The sweep uses 49 codes, 80
+   apart.
+
+Comparator
+----------
+
+pfet input pair without headroom
+   A pfet_01v8 pair in weak inversion needs about 1.0 V of source-gate voltage, which leaves no room
+   at ss_cold. The preamplifier stages use nfet pairs with poly resistor loads.
+
+Common-mode noise turned differential
+   Unequal input networks on the two sides turned tail and bias noise into differential noise (the
+   bias diode alone gave 32 uV). The inverting side now carries a full dummy copy of the filter and
+   input capacitor, which doubles the filter's kT/C.
+
+Wide noise band in the judge phase
+   With the coupling capacitors floating, the first stage's pole moved into the MHz range and each
+   input device gave about 30 uV. Capacitors across the outputs of stages 1 and 2 now set poles near
+   240 kHz and 500 kHz, and the stage-1 pair is W = 64 um, L = 2 um against flicker noise.
+
+SR latch without a defined state
+   The NOR latch that holds DEC came up with both outputs near mid-supply. It is now cleared while
+   CALEN is low, so DEC starts at 0 before calibration.
+
+Auto-zero level stored before the input network settled
+   In the first whole-circuit run at tt the trims of bits 10 and 11 came out one step low, and their
+   MSB DNL was -0.48 LSB and -0.43 LSB. The filter node lagged VOUT by 0.3 mV at the end of each
+   auto-zero phase, because the 30 pF input capacitor charged through the first stage's 120 kohm
+   loads in common mode (a 3.6 us time constant against a 4 us phase). The first stage now runs at
+   50 uA with 24 kohm loads, which keeps its gain and gives 0.7 us.
+
+Dummy input that tracked VIN made it worse
+   Letting the dummy input network follow VIN during auto-zero and hold it while judging was tried
+   against the same lag. The main side still caught up with VOUT after auto-zero while the dummy
+   held, and the bit-11 trim moved to -9 steps (MSB DNL -2.9 LSB at tt). The change was taken back.
+
+Latch decisions lost in the time step
+   At ff_hot the StrongARM latch settled on the wrong state with 51 mV at its input. Its nodes
+   carried only a few fF, so it regenerates faster than ngspice's time step, and the trapezoidal rule
+   then jumped to the other stable state. The outputs now carry 15 fF and the internal nodes 10 fF
+   (wires and the next gates), and the comparator and whole-circuit benches integrate with gear,
+   which decides the same case cleanly in 5 ns.
+
+Integration
+-----------
+
+Whole-circuit run stalled
+   The first whole-circuit run never passed the first settling cycle. The Icarus shim of d_cosim
+   hangs once a bit below bit 32 of an output port wider than 32 bits changes. The sequencer
+   wrapper now has two output ports of 29 and 13 bits.
+
+Whole-circuit run slow
+   ngspice lowers trtol to 1 once any XSPICE device is present. The whole-circuit bench sets
+   xtrtol to 7, the value ngspice uses for an analog deck, and one run at tt then takes about
+   10 minutes.
+
+IBIAS fed backwards in the trim bench
+   The trim bench's IBIAS source pulled 10 uA out of the pin, so the bias sat off and the trim
+   steps read zero. The source now pushes the current into the pin.

@@ -41,6 +41,9 @@ module farspan_sequencer (
   logic        strobe_half;
 
   // sequence
+  logic phase_end;
+  assign phase_end = count == ((state == SETTLE) ? 2'(SETTLE_CYCLES - 1) : 2'(PHASE_CYCLES - 1));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= IDLE;
@@ -50,34 +53,19 @@ module farspan_sequencer (
       for (int i = 0; i < 4; i++) search[i] <= 5'b10000;
       code_reg  <= '0;
     end else begin
+      count <= (state == START || phase_end) ? 2'd0 : count + 1'b1;
+
       case (state)
         IDLE: state <= START;
 
-        START: begin
-          state <= SETTLE;
-          count <= '0;
-        end
+        START: state <= SETTLE;
 
-        SETTLE:
-          if (count == 2'(SETTLE_CYCLES - 1)) begin
-            state <= AUTOZERO;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
+        SETTLE: if (phase_end) state <= AUTOZERO;
 
-        AUTOZERO:
-          if (count == 2'(PHASE_CYCLES - 1)) begin
-            state <= JUDGE;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
+        AUTOZERO: if (phase_end) state <= JUDGE;
 
         JUDGE:
-          if (count == 2'(PHASE_CYCLES - 1)) begin
-            count <= '0;
-
+          if (phase_end) begin
             // keep the trial bit unless the judge output rose above the auto-zero level
             if (dec) search[bit_index][trial] <= 1'b0;
             if (trial != 0) begin
@@ -91,8 +79,6 @@ module farspan_sequencer (
             end else begin
               state <= FINISHED;
             end
-          end else begin
-            count <= count + 1'b1;
           end
 
         FINISHED: code_reg <= code;
@@ -102,7 +88,7 @@ module farspan_sequencer (
     end
   end
 
-  assign judge_last = (state == JUDGE) && (count == 2'(PHASE_CYCLES - 1));
+  assign judge_last = (state == JUDGE) && phase_end;
 
   // strobe in the second half of the last judge cycle
   always_ff @(negedge clk or negedge rst_n) begin

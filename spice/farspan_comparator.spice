@@ -38,11 +38,11 @@ cwg1n g1n VSS 10f $ wire estimate
 cwvfd vfd VSS 20f $ wire estimate
 
 * first stage
-xt1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
-xm1p d1p g1p s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion, gm/id about 23, area against flicker noise
+xt1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ua, so that the loads can be low
+xm1p d1p g1p s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/id about 18 at 25 ua, area against flicker noise
 xm1n d1n g1n s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xr1p VDD d1p VSS sky130_fd_pr__res_high_po w=0.69 l=255 $ 120 k, 0.6 v drop, gain about 13
-xr1n VDD d1n VSS sky130_fd_pr__res_high_po w=0.69 l=255
+xr1p VDD d1p VSS sky130_fd_pr__res_high_po w=0.69 l=51 $ 24 k, 0.6 v drop; with the input caps it sets the common-mode settling of auto-zero, 0.7 us
+xr1n VDD d1n VSS sky130_fd_pr__res_high_po w=0.69 l=51
 vz1p d1p z1p dc 0 $ zero-volt probe, opened by the loop-gain testbench
 vz1n d1n z1n dc 0
 xa1pn g1p az z1p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,7 +51,7 @@ xa1nn g1n az z1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xa1np g1n azb z1n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2p d1n g2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 $ 5 pf, its kt/c divided by the first gain
 xc2n d1p g2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
-xc1x d1p d1n sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2 mult=2 $ 2.7 pf, pole near 240 khz bounds the noise band
+xc1x d1p d1n sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=10 mult=10 $ 13.5 pf, pole near 240 khz bounds the noise band
 cwd1p d1p VSS 10f $ wire estimate
 cwd1n d1n VSS 10f $ wire estimate
 
@@ -63,10 +63,10 @@ xr2p VDD d2p VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
 xr2n VDD d2n VSS sky130_fd_pr__res_high_po w=0.69 l=637
 vz2p d2p z2p dc 0
 vz2n d2n z2n dc 0
-xa2pn g2p az z2p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2pp g2p azb z2p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2nn g2n az z2n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2np g2n azb z2n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2pn g2p az z2p VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low on-resistance keeps the loop's second pole out for 60 deg at ss_cold
+xa2pp g2p azb z2p VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xa2nn g2n az z2n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa2np g2n azb z2n VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xc3p d2n g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
 xc3n d2p g3n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2x d2p d2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ pole near 500 khz
@@ -104,8 +104,12 @@ xr5 outa stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xr6 outb stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr7 x1 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr8 x2 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwouta outa VSS 3f $ wire estimate
-cwoutb outb VSS 3f $ wire estimate
+* Output and internal loads of the latch, wires and the next gates. With only a few fF here the
+* regeneration is faster than ngspice's time step, which then settles on the wrong state.
+cwouta outa VSS 15f
+cwoutb outb VSS 15f
+cwx1 x1 VSS 10f
+cwx2 x2 VSS 10f
 
 * latch output inverters, equal loads on outa and outb
 xia sa outa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
