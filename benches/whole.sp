@@ -41,20 +41,20 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_t11_h d_t11_16 d_t11_8 d_t11
 * ngspice drops trtol to 1 once XSPICE devices are present, which is several times slower
 set xtrtol=7
 save v(vout) v(done) i(vdd)
-tran 50n 271u
+tran 50n 311u
 meas tran t_done when v(done)=$&half_supply rise=1
-meas tran v255 avg v(vout) from=209.8u to=210.8u
-meas tran v256 avg v(vout) from=215.8u to=216.8u
-meas tran v511 avg v(vout) from=221.8u to=222.8u
-meas tran v512 avg v(vout) from=227.8u to=228.8u
-meas tran v1023 avg v(vout) from=233.8u to=234.8u
-meas tran v1024 avg v(vout) from=239.8u to=240.8u
-meas tran v1365 avg v(vout) from=245.8u to=246.8u
-meas tran v2047 avg v(vout) from=251.8u to=252.8u
-meas tran v2048 avg v(vout) from=257.8u to=258.8u
-meas tran v2730 avg v(vout) from=263.8u to=264.8u
-meas tran v4095 avg v(vout) from=269.8u to=270.8u
-meas tran idd avg i(vdd) from=269.8u to=270.8u
+meas tran v255 avg v(vout) from=249.8u to=250.8u
+meas tran v256 avg v(vout) from=255.8u to=256.8u
+meas tran v511 avg v(vout) from=261.8u to=262.8u
+meas tran v512 avg v(vout) from=267.8u to=268.8u
+meas tran v1023 avg v(vout) from=273.8u to=274.8u
+meas tran v1024 avg v(vout) from=279.8u to=280.8u
+meas tran v1365 avg v(vout) from=285.8u to=286.8u
+meas tran v2047 avg v(vout) from=291.8u to=292.8u
+meas tran v2048 avg v(vout) from=297.8u to=298.8u
+meas tran v2730 avg v(vout) from=303.8u to=304.8u
+meas tran v4095 avg v(vout) from=309.8u to=310.8u
+meas tran idd avg i(vdd) from=309.8u to=310.8u
 
 let done_cycles = floor((t_done - 3u) / 2u + 0.5)
 let lsb = (v4095 - v256) / 3839

@@ -9,7 +9,7 @@ module whole_stimulus (
     output logic [12:0] ladder
 );
 
-  localparam int FIRST_CODE_CYCLE = 100;
+  localparam int FIRST_CODE_CYCLE = 120;
   localparam int HOLD_CYCLES = 3;
   localparam int CODES = 11;
 

@@ -100,7 +100,9 @@ yet; each such part has a row in ``signoff/pending``.
        nominal filter time constant and 2.5 LSB with it 25 % slow, so the first decision of bit 11
        can take the wrong half.
      - serious
-     - Four settling cycles before each bit, 98 cycles in all against the limit of 128.
+     - Four settling cycles before each bit. The judge phase later grew to three cycles (the
+       preamplifier recovers from the ladder's step for 5 us), so calibration takes 118 cycles
+       against the limit of 128.
      - ``whole.done_cycles``; ``whole.dnl_msb_lsb`` at every corner.
    * - R2
      - A decision compares two samples, so the VOUT noise through the filter counts twice, and the

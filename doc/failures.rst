@@ -84,6 +84,14 @@ Dummy input that tracked VIN made it worse
    against the same lag. The main side still caught up with VOUT after auto-zero while the dummy
    held, and the bit-11 trim moved to -9 steps (MSB DNL -2.9 LSB at tt). The change was taken back.
 
+First decision of the upper bits biased by the ladder's step
+   With the auto-zero level settled, the trims of bits 10 and 11 still came out one step low. At
+   the step from the auto-zero code to the judge code the ladder and buffer put a glitch on VOUT
+   that grows with the bit, and the later preamplifier stages were still recovering from it at the
+   strobe, 3 us later. For the first decision of bit 10 the latch input was +13 mV for a true input
+   of -45 uV (+384 mV 1 us after the step), so the search took the wrong half. The judge phase is
+   now three cycles, which puts the strobe 5 us after the step, and calibration takes 118 cycles.
+
 Latch decisions lost in the time step
    At ff_hot the StrongARM latch settled on the wrong state with 51 mV at its input. Its nodes
    carried only a few fF, so it regenerates faster than ngspice's time step, and the trapezoidal rule

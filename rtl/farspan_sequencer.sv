@@ -20,7 +20,9 @@ module farspan_sequencer (
 );
 
   localparam int SETTLE_CYCLES = 4;
-  localparam int PHASE_CYCLES = 2;
+  localparam int AUTOZERO_CYCLES = 2;
+  // the ladder's step into the judge level disturbs the preamplifier, which needs 5 us to recover
+  localparam int JUDGE_CYCLES = 3;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -42,7 +44,8 @@ module farspan_sequencer (
 
   // sequence
   logic phase_end;
-  assign phase_end = count == ((state == SETTLE) ? 2'(SETTLE_CYCLES - 1) : 2'(PHASE_CYCLES - 1));
+  assign phase_end = count == ((state == SETTLE) ? 2'(SETTLE_CYCLES - 1) :
+                               (state == AUTOZERO) ? 2'(AUTOZERO_CYCLES - 1) : 2'(JUDGE_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

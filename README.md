@@ -5,7 +5,7 @@ start-up. It sets the feedback reference of buck and LDO controllers, so its fig
 accuracy and low-frequency noise. A res_high_po ladder divides a 0.5 V reference, a two-stage Miller
 buffer drives the output at gain 2 (1.0 V span) or gain 1 (0.5 V span), and four signed 5-bit
 current trims correct the weights of bits 8 to 11. An auto-zeroed comparator at the output and a
-SystemVerilog sequencer find the trim codes by successive approximation in 98 clock cycles.
+SystemVerilog sequencer find the trim codes by successive approximation in 118 clock cycles.
 
 ```
  VREF, VREFN ──► farspan_ladder ──── LOUT ──► farspan_buffer ──┬──► VOUT (10 pF ∥ 20 kΩ)
@@ -31,9 +31,69 @@ SystemVerilog sequencer find the trim codes by successive approximation in 98 cl
 | DONE | output | high once calibration has finished |
 | VOUT | output | into 10 pF in parallel with 20 kohm |
 
+## Calibration
+
+Calibration runs at gain 2 for bit 8, then 9, 10 and 11. For bit k the auto-zero code sets bits 0
+to k-1 and the terminating leg, so the ladder holds the lower bits plus one LSB, and the half trim
+cell of bit k adds a quarter LSB. The judge code sets bit k alone. A successive-approximation
+search over the trim code t (-16 to +15 steps of 0.5 LSB, two's complement) keeps the largest code
+whose judge output is not above the auto-zero output, which leaves the bit within (-0.25, +0.25] LSB
+of the corrected lower bits. Trims of bits already calibrated stay applied.
+
+| Step | Cycles at 500 kHz |
+|---|---|
+| Reset release, start | 2 |
+| Settling before each bit (auto-zero code, AZ asserted) | 4 |
+| Each of 5 decisions: auto-zero 2 cycles, judge 3 cycles, STROBE in the second half of the last | 5 |
+| Four bits, 4 x (4 + 5 x 5) | 116 |
+| DONE asserted on cycle | 118 |
+
+The judge phase is three cycles because the ladder's step into the judge code disturbs the
+preamplifier for about 5 us (`doc/failures.rst`).
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet) and from
+`signoff sim` runs made on 2026-12-20 with the sources of this commit: the whole-circuit rows from
+`signoff sim signoff/farspan.toml whole` (the typical corner alone, and two mismatch samples at each
+corner), the block rows from `signoff sim signoff/farspan.toml ladder loop bias trim comparator
+noise step` at tt, ss_cold and ff_hot. `signoff run` in CI makes the same runs. One LSB is 244 uV
+on the 1.0 V span.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.07 LSB | | | met |
+| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.28, +0.24 | -0.23, -0.46 | +0.28, -0.19 | met |
+| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.29, -0.36 (+0.07 nominal) | -0.21, -0.43 | +0.25, -0.17 | met |
+| Cycles from reset release to DONE (done) | at most 128 | 118 | 118 | 118 | met |
+| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 204, 198 uA | | | met |
+| Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 20.9 uV | 18.1 uV | 23.6 uV | met, and the 30 uV stretch |
+| 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.45 us | 0.43 us | 0.40 us | met |
+| 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.29 us | 0.20 us | met |
+| Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 86.3 deg | 87.7 deg | 83.8 deg | met |
+| Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 83.1 deg | 85.5 deg | 78.7 deg | met |
+| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 73.1 deg | 64.6 deg | 88.0 deg | met |
+| V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.9 deg | 74.1 deg | 75.7 deg | met |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 47.5 uV | 35.9 uV | 113 uV | missed, pending |
+| Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.65 ohm | 1.67 ohm | met |
+| Driver dead time (dead_time) | at least 1 ns | 2.27 ns | 3.28 ns | 1.86 ns | met |
+| Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 LSB | 0.502 LSB | 0.496 LSB | met |
+| Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 LSB | 0.502 LSB | 0.498 LSB | met |
+| Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.012 LSB | 0.006 LSB | 0.032 LSB | met |
+| Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | met |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | -0.007 LSB | -0.007 LSB | +0.007 LSB | met |
+
+Reported without a limit: output offset -0.05 mV and gain error -0.10 % at tt nominal (untrimmed;
+1.35 and -0.03 mV, -0.012 and +0.040 % in the two tt mismatch samples), comparator input noise
+26.7 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
+six mismatch samples bit 11 takes -4 to +1 steps. The supply current at ss_cold is 186 to 192 uA
+and at ff_hot 225 to 231 uA (the row is held at tt only).
+
+One whole-circuit run at tt takes about 10 minutes on one core (9 min 50 s for the first complete
+run, with 98 cycles of calibration). With 118 cycles, the seven runs of the whole bench side by
+side on eight cores took 9 min 55 s of wall time and 63 min of CPU. The
+logic's own supply current is not in the transistor runs, because the sequencer runs in Icarus
+through d_cosim.
 
 ## Sign-off
 
