@@ -95,6 +95,14 @@ side on eight cores took 9 min 55 s of wall time and 63 min of CPU. The
 logic's own supply current is not in the transistor runs, because the sequencer runs in Icarus
 through d_cosim.
 
+`bash .ci/run` on a clean clone with eight cores took 20 min 45 s on 2026-12-20 (the tables and the
+sequencer build, the 14 tests, then `signoff run`: 590 s for the specification rows, 531 s for the
+planted fault). It ended SIGNOFF OPEN, with every failing item in `signoff/pending`.
+
+The planted fault `tests/faults/swapped_terminating_leg.patch` wires the terminating leg's driver
+with its outputs swapped, so every MSB is calibrated against a reference one LSB short. In that run
+it moved function_tt to 3.38 LSB, and was caught.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine. Only a run that
