@@ -56,7 +56,7 @@ module farspan_sequencer (
       for (int i = 0; i < 4; i++) search[i] <= 5'b10000;
       code_reg  <= '0;
     end else begin
-      count <= (state == START || phase_end) ? 2'd0 : count + 1'b1;
+      count <= (state == SETTLE || state == AUTOZERO || state == JUDGE) && !phase_end ? count + 1'b1 : 2'd0;
 
       case (state)
         IDLE: state <= START;
