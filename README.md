@@ -89,8 +89,9 @@ Reported without a limit: output offset -0.05 mV and gain error -0.10 % at tt no
 six mismatch samples bit 11 takes -4 to +1 steps. The supply current at ss_cold is 186 to 192 uA
 and at ff_hot 225 to 231 uA (the row is held at tt only).
 
-One whole-circuit run at tt takes about 10 minutes on one core (9 min 50 s for the first complete
-run, with 98 cycles of calibration). With 118 cycles, the seven runs of the whole bench side by
+One whole-circuit run at tt takes 7 to 10 minutes on one core: `make whole` took 6 min 47 s on an
+otherwise idle machine with the sources of this commit, and the first complete run (98 cycles of
+calibration, other jobs beside it) took 9 min 50 s. With 118 cycles, the seven runs of the whole bench side by
 side on eight cores took 9 min 55 s of wall time and 63 min of CPU. The
 logic's own supply current is not in the transistor runs, because the sequencer runs in Icarus
 through d_cosim.
