@@ -77,7 +77,8 @@ Auto-zero level stored before the input network settled
    MSB DNL was -0.48 LSB and -0.43 LSB. The filter node lagged VOUT by 0.3 mV at the end of each
    auto-zero phase, because the 30 pF input capacitor charged through the first stage's 120 kohm
    loads in common mode (a 3.6 us time constant against a 4 us phase). The first stage now runs at
-   50 uA with 24 kohm loads, which keeps its gain and gives 0.7 us.
+   50 uA with 24 kohm loads, which gives 0.7 us at a gain of about 11 (14 before). This alone did
+   not move the trims at tt, which the next two entries explain.
 
 Dummy input that tracked VIN made it worse
    Letting the dummy input network follow VIN during auto-zero and hold it while judging was tried

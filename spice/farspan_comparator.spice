@@ -105,7 +105,7 @@ xr6 outb stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xr7 x1 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr8 x2 stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Output and internal loads of the latch, wires and the next gates. With only a few fF here the
-* regeneration is faster than ngspice's time step, which then settles on the wrong state.
+* regeneration outruns ngspice's time step; the benches also integrate with gear for the same reason.
 cwouta outa VSS 15f
 cwoutb outb VSS 15f
 cwx1 x1 VSS 10f
