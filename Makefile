@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 RTL = rtl/farspan_sequencer.sv
 
-.PHONY: all setup rtl tables whole test pytest signoff clean
+.PHONY: all setup rtl tables whole test pytest signoff crossings clean
 
 all: rtl tables
 
@@ -30,8 +30,19 @@ build/tables/gmid.csv: python/farspan/tables.py | build/.setup
 # whole circuit at the typical corner: calibration, then the sampled codes
 whole: build/.setup rtl
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0 | tee build/whole_tt.log
-	@grep -h -E '^(trim_bit[0-9]+_steps|done_cycles|dnl_bit[0-9]+_lsb|dnl_msb_lsb|inl_pts_lsb|idd_ua) = ' \
+	@grep -h -E '^(trim_bit[0-9]+_steps|done_cycles|dnl_bit[0-9]+_lsb|dnl_msb_lsb|inl_pts_lsb|inl_0v5_lsb|idd_ua) = ' \
 		build/signoff/farspan.sim.whole/spec/whole/tt/run.log
+
+# crossings of the specification's ranges, outside CI; the figures go to doc/crossings_figures.rst
+CROSSING_BENCHES = ladder,trim,bias,loop,comparator,step,noise
+CROSSING_CORNERS = ss_cold_1v62,ss_cold_1v98,ss_hot_1v62,ss_hot_1v98,ff_cold_1v62,ff_cold_1v98,ff_hot_1v62,ff_hot_1v98
+CROSSING_COMMAND = $(SIGNOFF) sim crossings/farspan_crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSING_CORNERS) --samples 0
+comma := ,
+
+crossings: build/.setup all
+	$(CROSSING_COMMAND) -j $(JOBS) --out build/crossings
+	$(PYTHON) -m farspan.crossings --runs build/crossings --benches $(CROSSING_BENCHES) \
+		--corners $(CROSSING_CORNERS) --command "$(CROSSING_COMMAND)" --out doc/crossings_figures.rst
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests

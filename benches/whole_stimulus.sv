@@ -2,41 +2,46 @@
 
 // Sequencer as ngspice sees it through d_cosim. The outputs are split in two because the
 // Icarus shim of d_cosim hangs once a bit below 32 of a wider port changes.
-// CODE steps through the measured codes on a fixed schedule counted from reset release.
+// Once DONE is high, CODE steps through the measured codes, HOLD_CYCLES each, first on the
+// 1.0 V span, then with SPAN dropped for the 0.5 V codes.
 module whole_stimulus (
     input  logic [3:0]  inputs,
     output logic [28:0] controls,
-    output logic [12:0] ladder
+    output logic [13:0] ladder
 );
 
-  localparam int FIRST_CODE_CYCLE = 120;
-  localparam int HOLD_CYCLES = 3;
-  localparam int CODES = 11;
+  localparam int HOLD_CYCLES = 2;
+  localparam int CODES = 16;
+  localparam int FIRST_HALF_SPAN_CODE = 11;
 
   logic clk, rst_n, span, dec;
   assign {dec, span, rst_n, clk} = inputs;
 
   logic [11:0] schedule [CODES] = '{12'd255, 12'd256, 12'd511, 12'd512, 12'd1023, 12'd1024,
-                                    12'd1365, 12'd2047, 12'd2048, 12'd2730, 12'd4095};
+                                    12'd1365, 12'd2047, 12'd2048, 12'd2730, 12'd4095,
+                                    12'd256, 12'd1365, 12'd2048, 12'd2730, 12'd4095};
   logic [11:0] code;
-  int cycle;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) cycle <= 0;
-    else cycle <= cycle + 1;
-  end
-
-  always_comb begin
-    int slot;
-    slot = (cycle - FIRST_CODE_CYCLE) / HOLD_CYCLES;
-    if (cycle < FIRST_CODE_CYCLE) code = '0;
-    else if (slot < CODES) code = schedule[slot];
-    else code = schedule[CODES - 1];
-  end
+  logic        span_drive;
+  int          since_done;
+  int          slot;
 
   logic [11:0] legs;
   logic term, az, strobe, gain2, calen, done;
   logic [5:0] trim8, trim9, trim10, trim11;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) since_done <= 0;
+    else if (done) since_done <= since_done + 1;
+  end
+
+  // the span pin is driven from here, so that it drops on the clock edge that registers the
+  // first 0.5 V code
+  always_comb begin
+    slot = since_done / HOLD_CYCLES;
+    if (slot >= CODES) slot = CODES - 1;
+    code = done ? schedule[slot] : '0;
+    span_drive = !(done && since_done > HOLD_CYCLES * FIRST_HALF_SPAN_CODE);
+  end
 
   farspan_sequencer sequencer (
       .clk, .rst_n, .span, .dec, .code, .legs, .term,
@@ -51,6 +56,6 @@ module whole_stimulus (
   end
 
   assign controls = {done, calen, gain2, strobe, az, trim11, trim10, trim9, trim8};
-  assign ladder = {term, legs};
+  assign ladder = {span_drive, term, legs};
 
 endmodule
