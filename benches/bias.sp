@@ -2,8 +2,8 @@
 
 vsup vdd 0 {vdd}
 
-* reference behind 0.1 ohm, ac drive for the loop gain
-vrefs vref_src 0 dc 0.5 ac 1
+* reference behind 0.1 ohm
+vrefs vref_src 0 dc 0.5
 rref vref_src vref 0.1
 
 * bias current, pushed into IBIAS
@@ -11,7 +11,13 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 cbias vdd ibias 1p
 
-xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 vdd 0 farspan_bias
+xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 rt fb vdd 0 farspan_bias
+
+* v-to-i loop broken between the replica and the amplifier's feedback input
+* Tian's double injection: a 0 V source from the replica to the input and a current into the
+* input, each driven alone in its own ac run.
+vprobe rt fb dc 0 ac 0
+iprobe 0 fb dc 0 ac 0
 
 * buffer and comparator diodes
 vmbuf ibuf_d ibuf 0
@@ -58,13 +64,21 @@ echo "bias_idd_ua = $&ivdd_ua"
 let step8_lsb = i(vm8) * 32 / (-i(vunit))
 echo "step8_lsb = $&step8_lsb"
 
-* loop gain from the amplifier's two inputs, rt against vref
+* loop gain, double injection
+alter vprobe acmag = 1
 ac dec 40 100 1g
-let loop = v(xbias.rt) / (v(vref) - v(xbias.rt))
+let tv = -v(rt) / v(fb)
+set vplot = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 1g
+let ti = -i(vprobe) / (i(vprobe) + 1)
+let tv = {$vplot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac vi_ugf_hz when loop_db=0 fall=1
-meas ac vi_phase find loop_deg when loop_db=0 fall=1
+meas ac vi_phase find loop_deg at=vi_ugf_hz
 let vi_pm_deg = 180 + vi_phase
 let vi_ugf_mhz = vi_ugf_hz / 1e6
 echo "vi_pm_deg = $&vi_pm_deg"

@@ -1,86 +1,130 @@
-* farspan_buffer loop gain, dc transfer and input headroom, both spans
+* farspan_buffer loop gain, dc transfer and input headroom, with the comparator on vout
 
 vsup vdd 0 {vdd}
 vref_src vref_s 0 0.5
 rref vref_s vref 0.1
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+cbias vdd ibias 1p
+xbias ibias vref ibuf icmp vdd vdd vdd vdd rt rt vdd 0 farspan_bias
 
-* 1.0 V span
-ibias1 vdd ibias1 10u
-rbias1 vdd ibias1 10meg
-cbias1 vdd ibias1 1p
-xbias1 ibias1 vref ibuf1 icmp1 itr8_1 itr9_1 itr10_1 itr11_1 vdd 0 farspan_bias
-vin1 in1 0 dc 0.25 ac 1
-* ladder thevenin resistance, one 5 kohm unit
-xrs1a in1 inp1 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
-xrs1b in1 inp1 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
-vgain1 gain1 0 {vdd}
-vmbuf1 vdd vdd_buf1 0
-xbuf1 inp1 out1 gain1 ibuf1 vdd_buf1 0 farspan_buffer
-* output load and the comparator's input network
-rload1 out1 0 20k
-cload1 out1 0 10p
-xrcmp1 out1 cmp1 0 sky130_fd_pr__res_high_po w=1 l=245
-xccmp1 cmp1 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=71
+* ladder thevenin resistance, 5 kohm
+vin in 0 dc 0.25
+xrsa in inp 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
+xrsb in inp 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
 
-* 0.5 V span
-ibias2 vdd ibias2 10u
-rbias2 vdd ibias2 10meg
-cbias2 vdd ibias2 1p
-xbias2 ibias2 vref ibuf2 icmp2 itr8_2 itr9_2 itr10_2 itr11_2 vdd 0 farspan_bias
-vin2 in2 0 dc 0.25 ac 1
-xrs2a in2 inp2 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
-xrs2b in2 inp2 0 sky130_fd_pr__res_high_po w=5.73 l=175.205
-vgain2 gain2 0 0
-xbuf2 inp2 out2 gain2 ibuf2 vdd 0 farspan_buffer
-rload2 out2 0 20k
-cload2 out2 0 10p
-xrcmp2 out2 cmp2 0 sky130_fd_pr__res_high_po w=1 l=245
-xccmp2 cmp2 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=71
+* buffer, its feedback cell and the loop break between them
+* Tian's double injection: a 0 V source from the tap to the amplifier's input and a current
+* into the input, each driven alone in its own ac run.
+vgain_src gain_s 0 {vdd}
+rgain gain_s gain2 200
+xbuf inp inm out ibuf vdd_buf 0 farspan_buffer
+xfb out tap gain2 vdd 0 farspan_feedback
+vprobe tap inm dc 0 ac 0
+iprobe 0 inm dc 0 ac 0
+vmbuf vdd vdd_buf 0
+
+* output load
+rload out 0 20k
+cload out 0 10p
+
+* comparator on vout, logic inputs through 200 ohm
+vcalen_src calen_s 0 0
+rcalen calen_s calen 200
+vaz_src az_s 0 0
+raz az_s az 200
+vstrobe_src strobe_s 0 0
+rstrobe strobe_s strobe 200
+xcmp out az strobe calen dec icmp vdd 0 farspan_comparator
+cdec dec 0 5f
 
 .control
 set num_threads=1
 op
-let buf_idd_ua = i(vmbuf1) * 1e6
+let buf_idd_ua = i(vmbuf) * 1e6
 echo "buf_idd_ua = $&buf_idd_ua"
 
-* loop gain from the two amplifier inputs
-* The cell has no break point in its feedback path, so the loop gain is taken as v(inm) over the
-* difference of the two inputs. Against a broken-loop (Tian) check this reads 1.5 deg high at
-* gain 2 and about 5 deg high at gain 1.
-ac dec 40 100 1g
-let loop1 = v(xbuf1.inm) / (v(inp1) - v(xbuf1.inm))
-let loop1_db = db(loop1)
-let loop1_deg = 180 / pi * cph(loop1)
-let loop2 = v(xbuf2.inm) / (v(inp2) - v(xbuf2.inm))
-let loop2_db = db(loop2)
-let loop2_deg = 180 / pi * cph(loop2)
-meas ac ugf1 when loop1_db=0 fall=1
-meas ac phase1 find loop1_deg when loop1_db=0 fall=1
-meas ac ugf2 when loop2_db=0 fall=1
-meas ac phase2 find loop2_deg when loop2_db=0 fall=1
-let pm_1v0_deg = 180 + phase1
-let pm_0v5_deg = 180 + phase2
-let ugf_1v0_mhz = ugf1 / 1e6
-let ugf_0v5_mhz = ugf2 / 1e6
+* phase margin in four states: gain 2 and gain 1 with calen low, then gain 2 with calen high,
+* auto-zero closed and open
+setplot const
+let high = op1.v(vdd)
+let gainset = vector(4) * 0
+let calset = vector(4) * 0
+let azset = vector(4) * 0
+let gainset[0] = high
+let gainset[2] = high
+let gainset[3] = high
+let calset[2] = high
+let calset[3] = high
+let azset[2] = high
+let pmset = vector(4)
+let ugfset = vector(4)
+let k = 0
+while k < 4
+  let level = gainset[k]
+  alter vgain_src dc = $&level
+  let level = calset[k]
+  alter vcalen_src dc = $&level
+  let level = azset[k]
+  alter vaz_src dc = $&level
+
+  alter vprobe acmag = 1
+  ac dec 40 100 1g
+  let tv = -v(tap) / v(inm)
+  set vplot = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 100 1g
+  set iplot = $curplot
+  alter iprobe acmag = 0
+  let ti = -i(vprobe) / (i(vprobe) + 1)
+  let tv = {$vplot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopdb = db(loop)
+  let loopph = 180 / pi * cph(loop)
+  meas ac fcross when loopdb=0 fall=1
+  meas ac phcross find loopph at=fcross
+  let pm = 180 + phcross
+  let ugf = fcross / 1e6
+  setplot const
+  let pmset[k] = {$iplot}.pm
+  let ugfset[k] = {$iplot}.ugf
+  let k = k + 1
+end
+let pm_1v0_deg = pmset[0]
+let pm_0v5_deg = pmset[1]
+let pm_cal_deg = min(pmset[2], pmset[3])
+let pm_cal_az_deg = pmset[2]
+let pm_cal_judge_deg = pmset[3]
+let ugf_1v0_mhz = ugfset[0]
+let ugf_0v5_mhz = ugfset[1]
+let ugf_cal_mhz = ugfset[2]
 echo "pm_1v0_deg = $&pm_1v0_deg"
 echo "pm_0v5_deg = $&pm_0v5_deg"
+echo "pm_cal_deg = $&pm_cal_deg"
+echo "pm_cal_az_deg = $&pm_cal_az_deg"
+echo "pm_cal_judge_deg = $&pm_cal_judge_deg"
 echo "ugf_1v0_mhz = $&ugf_1v0_mhz"
 echo "ugf_0v5_mhz = $&ugf_0v5_mhz"
+echo "ugf_cal_mhz = $&ugf_cal_mhz"
 
-* chord of the gain-2 transfer, codes 256 to 4095 in steps of 80 codes
+* chord of the gain-2 transfer, codes 256 to 4095 in steps of 80 codes, calen low
 * Every dc point needs gmin stepping here (about 0.25 s each), hence the coarse step.
-dc vin1 31.25e-3 499.9e-3 9.7632e-3
-let last = length(v(out1)) - 1
-let slope = (v(out1)[last] - v(out1)[0]) / (v(in1)[last] - v(in1)[0])
-let chord = v(out1)[0] + slope * (v(in1) - v(in1)[0])
-let chord_dev_lsb = vecmax(abs(v(out1) - chord)) / 244.14e-6
+alter vgain_src dc = $&high
+alter vcalen_src dc = 0
+alter vaz_src dc = 0
+dc vin 31.25e-3 499.9e-3 9.7632e-3
+let last = length(v(out)) - 1
+let slope = (v(out)[last] - v(out)[0]) / (v(in)[last] - v(in)[0])
+let chord = v(out)[0] + slope * (v(in) - v(in)[0])
+let chord_dev_lsb = vecmax(abs(v(out) - chord)) / 244.14e-6
 echo "chord_dev_lsb = $&chord_dev_lsb"
 
 * tail headroom with 0.51 V on both inputs
-alter vin1 dc = 0.51
+alter vin dc = 0.51
 op
-let tail_vsd_mv = (v(vdd) - v(xbuf1.tail)) * 1e3
-let fs_idd_ua = i(vmbuf1) * 1e6
+let tail_vsd_mv = (v(vdd) - v(xbuf.tail)) * 1e3
+let fs_idd_ua = i(vmbuf) * 1e6
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "buf_idd_fs_ua = $&fs_idd_ua"
 .endc

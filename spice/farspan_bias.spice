@@ -1,4 +1,4 @@
-.subckt farspan_bias IBIAS VREF IBUF ICMP ITR8 ITR9 ITR10 ITR11 VDD VSS
+.subckt farspan_bias IBIAS VREF IBUF ICMP ITR8 ITR9 ITR10 ITR11 RT FB VDD VSS
 
 * ibias mirrors
 * Every multiple device carries m as well as mult, because the kit's mult scales only the mismatch.
@@ -11,19 +11,19 @@ xpv pv pv VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10
 * v-to-i amplifier
 xpt ta pv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 ua of tail
 xpia la VREF ta ta sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8 ; short and weakly inverted, so a 0.5 v input leaves the tail 0.3 v at ss_cold
-xpib oa rt ta ta sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
+xpib oa FB ta ta sky130_fd_pr__pfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8
 xnla la la VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 db with the pair is enough for 1 % of current
 xnlb oa la VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp oa VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3 pf dominant pole, 75 deg of margin at 1.7 mhz
 
 * replica of the ladder unit, two of its segments in series for 4 r
-xrr1 rt rm VSS sky130_fd_pr__res_high_po w=5.73 l=175.205
+xrr1 RT rm VSS sky130_fd_pr__res_high_po w=5.73 l=175.205
 xrr2 rm VSS VSS sky130_fd_pr__res_high_po w=5.73 l=175.205
 
 * reference current, vref / 4 r
 xnv d oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 ; 32 units of the itr11 current
 xpr d d VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 ; 1 to 4 mirror, 25 ua into the replica
-xprt rt d VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
+xprt RT d VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
 
 * trim reference outputs
 xn8 ITR8 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
@@ -32,7 +32,7 @@ xn10 ITR10 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.5
 xn11 ITR11 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates
-cw_rt rt VSS 10f
+cw_rt RT VSS 10f
 cw_oa oa VSS 10f
 
 .ends farspan_bias

@@ -1,4 +1,4 @@
-.subckt farspan_buffer INP OUT GAIN2 IBUF VDD VSS
+.subckt farspan_buffer INP INM OUT IBUF VDD VSS
 
 * pfet bias from IBUF
 * Every multiple device carries m as well as mult, because the kit's mult scales only the mismatch.
@@ -6,7 +6,7 @@ xpd IBUF IBUF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xptail tail IBUF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=7 m=7 ; 12 ua, gm of the pair sets 2.4 mhz with cc
 
 * input pair, wells on the common source
-xinn fa inm tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=72 m=72 ; about 6 na per square and short l keep vsg low at ss_cold
+xinn fa INM tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=72 m=72 ; about 6 na per square and short l keep vsg low at ss_cold
 xinp fb INP tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=72 m=72
 
 * folded cascode, nfet mirror at the bottom
@@ -43,19 +43,8 @@ xnout OUT y VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xrz y z VSS sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm, puts the zero in the left half plane
 xcc z OUT sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pf
 
-* feedback
-xrf OUT inm VSS sky130_fd_pr__res_high_po w=2 l=122 ; 20 kohm
-xrg inm g VSS sky130_fd_pr__res_high_po w=2 l=122
-xsw g gs VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 ; about 15 ohm, 0.08 % of rg
-
-* span switch driver
-xd1p gb GAIN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd1n gb GAIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2p gs gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd2n gs gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * wire estimates
-cw_inm inm VSS 5f
+cw_inm INM VSS 5f
 cw_tail tail VSS 40f ; includes the pair's n-well
 cw_y y VSS 5f
 cw_x x VSS 5f

@@ -5,7 +5,7 @@
 + CALEN GAIN2 DEC
 
 * bias
-xbias IBIAS VREF IBUF ICMP ITR8 ITR9 ITR10 ITR11 VDD VSS farspan_bias
+xbias IBIAS VREF IBUF ICMP ITR8 ITR9 ITR10 ITR11 RT RT VDD VSS farspan_bias
 
 * ladder and leg drivers
 xladder LOUT N8 N9 N10 VREF VREFN VDD VSS H0 L0 H1 L1 H2 L2 H3 L3 H4 L4 H5 L5 H6 L6 H7 L7 H8 L8 H9 L9 H10 L10 H11 L11 HT LT farspan_ladder
@@ -30,7 +30,8 @@ xtrim10 N10 ITR10 T10_1 T10_2 T10_4 T10_8 T10_16 T10_H VDD VSS farspan_trim
 xtrim11 LOUT ITR11 T11_1 T11_2 T11_4 T11_8 T11_16 T11_H VDD VSS farspan_trim
 
 * output buffer and comparator
-xbuffer LOUT VOUT GAIN2 IBUF VDD VSS farspan_buffer
+xbuffer LOUT INM VOUT IBUF VDD VSS farspan_buffer
+xfeedback VOUT INM GAIN2 VDD VSS farspan_feedback
 xcomparator VOUT AZ STROBE CALEN DEC ICMP VDD VSS farspan_comparator
 
 * clock receiver
