@@ -1,4 +1,4 @@
-* output noise at mid-scale, code 2048, 1.0 V span
+* output noise at mid-scale, code 2048, 1.0 V span, normal operation and calibration
 
 vsup vdd 0 {vdd}
 vref_src vref_s 0 dc 0.5 ac 1
@@ -22,7 +22,14 @@ vb9 b9 0 0
 vb10 b10 0 0
 vb11 b11 0 {vdd}
 vbt bt 0 0
-vgain gain2 0 {vdd}
+vgain gain_s 0 {vdd}
+rgain gain_s gain2 200
+vcalen calen_s 0 0
+rcalen calen_s calen 200
+vaz az_s 0 0
+raz az_s az 200
+vstrobe strobe_s 0 0
+rstrobe strobe_s strobe 200
 
 xd0 b0 h0 l0 vdd 0 farspan_driver
 xd1 b1 h1 l1 vdd 0 farspan_driver
@@ -39,19 +46,49 @@ xd11 b11 h11 l11 vdd 0 farspan_driver
 xdt bt ht lt vdd 0 farspan_driver
 xladder lout n8 n9 n10 vref vrefn vdd 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
 
-xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 vdd 0 farspan_bias
-xbuffer lout vout gain2 ibuf vdd 0 farspan_buffer
+xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 rt rt vdd 0 farspan_bias
+xbuffer lout inm vout ibuf vdd 0 farspan_buffer
+xfeedback vout inm gain2 vdd 0 farspan_feedback
 rload vout 0 20k
 cload vout 0 10p
+xcmp vout az strobe calen dec icmp vdd 0 farspan_comparator
+cdec dec 0 5f
 
 .control
 set num_threads=1
 op
 let vout_mid_v = v(vout)
 echo "vout_mid_v = $&vout_mid_v"
+setplot const
+let high = op1.v(vdd)
+
+* normal operation, calen low
 noise v(vout) vref_src dec 20 10 100k
 let vout_uvrms = onoise_total * 1e6
 echo "vout_uvrms = $&vout_uvrms"
+
+* calibration, calen and az high: density at 1 khz and white density from 100 khz to 1 mhz
+alter vcalen dc = $&high
+alter vaz dc = $&high
+noise v(vout) vref_src dec 20 1k 1meg
+setplot previous
+let f = frequency
+let density = onoise_spectrum
+let vout_1k_nv = density[0] * 1e9
+let power = 0
+let k = 41
+while k < length(f)
+  let power = power + 0.5 * (density[k]^2 + density[k-1]^2) * (f[k] - f[k-1])
+  let k = k + 1
+end
+let band = f[length(f) - 1] - f[40]
+let vout_white_nv = sqrt(power / band) * 1e9
+let f_first = f[0]
+let f_white = f[40]
+echo "noise_f_first_hz = $&f_first"
+echo "noise_f_white_hz = $&f_white"
+echo "vout_1k_nv = $&vout_1k_nv"
+echo "vout_white_nv = $&vout_white_nv"
 .endc
 
 .end

@@ -9,7 +9,7 @@ ibias 0 ibias 10u
 rbias ibias 0 10meg
 cbias ibias 0 1p
 
-xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 vdd 0 farspan_bias
+xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 rt rt vdd 0 farspan_bias
 * the buffer's and comparator's bias inputs, each a pfet diode
 xlbuf ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,6 +76,20 @@ while code < 32
   let code = code + 1
 end
 
+* half cell alone
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd4 dc = 0
+alter vd8 dc = 0
+alter vd16 dc = 0
+alter vdh dc = $&high
+op
+let halves = vector(4)
+let halves[0] = v(node8) - levels[0]
+let halves[1] = v(node9) - levels[32]
+let halves[2] = v(node10) - levels[64]
+let halves[3] = v(node11) - levels[96]
+
 * steps in LSB at the 1.0 V output, where node k reaches it through 2^(k - 11) and gain 2
 let lsb = 1.0 / 4096
 let step_lsb = 0.5
@@ -96,7 +110,18 @@ while k < 4
   let k = k + 1
 end
 
+let half_lsb = 0.25
+let k = 0
+while k < 4
+  let half = halves[k] * 2 * 2^(k - 3) / lsb
+  if abs(half - 0.25) > abs(half_lsb - 0.25)
+    let half_lsb = half
+  end
+  let k = k + 1
+end
+
 echo "step_lsb = $&step_lsb"
+echo "half_lsb = $&half_lsb"
 echo "worst_gap_lsb = $&worst_gap"
 .endc
 
