@@ -2,8 +2,8 @@
 
 * feedback divider
 * 10 kohm each, so that the divider adds 21 nV/rtHz at the output at 125 C at gain 2
-xrf OUT TAP VSS sky130_fd_pr__res_high_po w=2 l=122
-xrg TAP g VSS sky130_fd_pr__res_high_po w=2 l=122
+xrf OUT TAP VSS sky130_fd_pr__res_high_po w=4 l=122
+xrg TAP g VSS sky130_fd_pr__res_high_po w=4 l=122
 
 * span switch
 xsw g gs VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8 ; about 8 ohm, 0.08 % of rg
