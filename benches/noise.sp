@@ -76,17 +76,17 @@ let f = frequency
 let density = onoise_spectrum
 let vout_1k_nv = density[0] * 1e9
 let power = 0
-let k = 41
+let band = 0
+let k = 1
 while k < length(f)
-  let power = power + 0.5 * (density[k]^2 + density[k-1]^2) * (f[k] - f[k-1])
+  if f[k - 1] ge 99.99k
+    let df = f[k] - f[k - 1]
+    let power = power + 0.5 * (density[k]^2 + density[k - 1]^2) * df
+    let band = band + df
+  end
   let k = k + 1
 end
-let band = f[length(f) - 1] - f[40]
 let vout_white_nv = sqrt(power / band) * 1e9
-let f_first = f[0]
-let f_white = f[40]
-echo "noise_f_first_hz = $&f_first"
-echo "noise_f_white_hz = $&f_white"
 echo "vout_1k_nv = $&vout_1k_nv"
 echo "vout_white_nv = $&vout_white_nv"
 .endc
