@@ -1,7 +1,7 @@
 .subckt farspan_feedback OUT TAP GAIN2 VDD VSS
 
 * feedback divider
-* 10 kohm each, so that the divider adds 21 nV/rtHz at the output at 125 C at gain 2
+* 10 kohm each, so that the divider adds about 19 nV/rtHz at the output at 125 C at gain 2
 xrf OUT TAP VSS sky130_fd_pr__res_high_po w=4 l=122
 xrg TAP g VSS sky130_fd_pr__res_high_po w=4 l=122
 
