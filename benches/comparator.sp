@@ -12,7 +12,7 @@ rref vrefs vref 0.1
 ibias 0 ibias 10u
 ribias ibias 0 10meg
 cibias ibias 0 1p
-xbias ibias vref ibuf icmp vdd vdd vdd vdd vdd 0 farspan_bias
+xbias ibias vref ibuf icmp vdd vdd vdd vdd rt rt vdd 0 farspan_bias
 
 * ladder stand-in, 5 k thevenin from vref, with the judge step under its lower leg
 xtop vref inp 0 sky130_fd_pr__res_high_po w=1.41 l={ltop}
@@ -21,7 +21,8 @@ vstep bot 0 dc 0 ac 0 pulse(0 {step} 4u 10n 10n 1 2)
 
 * buffer at gain 2 with its load
 vgain gain2 0 {vdd}
-xbuf inp vout gain2 ibuf vdd 0 farspan_buffer
+xbuf inp inm vout ibuf vdd 0 farspan_buffer
+xfb vout inm gain2 vdd 0 farspan_feedback
 cload vout 0 10p
 rload vout 0 20k
 
