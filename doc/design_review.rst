@@ -120,3 +120,75 @@ yet; each such part has a row in ``signoff/pending``.
      - Estimated VREF and VREFN wire resistances are in the ladder netlist of every bench, and the
        whole bench also measures codes 1365 and 2730, which draw the most.
      - ``whole.inl_pts_lsb`` over 11 codes, including 1365 and 2730.
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was read as at a design review: netlists, benches, the open items, a
+clean-clone CI run, a calibration waveform at tt, other mismatch seeds and crossings that CI does
+not run. Its findings were repaired as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The closing decisions of the search carry 0.24 to 0.32 LSB of signal, while the decision
+       noise is 47 uV at tt and 113 uV at ff_hot. A Monte Carlo of the five-step search with that
+       noise leaves about 12 % of start-ups at tt and 66 % at ff_hot with an MSB transition beyond
+       0.5 LSB. The noiseless transients show nothing.
+     - serious
+     - Calibration path redesigned (held auto-zero per bit, slow input filter, quieter buffer),
+       with its own review below.
+     - ``comparator.decision_noise_uv`` at every corner, row ``decision_noise``.
+   * - C2
+     - The loop bench loaded VOUT with a stale stand-in of the comparator's input network (about
+       78 kohm into 10 pF) while the comparator presents about 8 kohm into 91 pF during
+       calibration, and the step and noise benches had no comparator at all.
+     - moderate
+     - Every bench that drives VOUT instantiates ``farspan_comparator``: CALEN low for normal
+       operation, CALEN high at gain 2 for calibration.
+     - ``loop`` (``pm_1v0``, ``pm_0v5``, ``pm_cal``), ``step`` (``settle_cal``) and ``noise``
+       benches.
+   * - C3
+     - Six 0 V probe sources sat inside ``farspan_comparator``, which a drawn comparator's LVS
+       refuses, and the loop and bias benches read the loop gain off node ratios, 1.5 to 5.4 deg
+       high against a broken loop.
+     - moderate
+     - Each loop breaks at a pin between two cells: the buffer's feedback network is its own cell
+       (``farspan_feedback``), the V-to-I loop closes through the FB and RT pins of
+       ``farspan_bias``, and each auto-zero switch of the comparator is reached through a pin.
+       Every loop bench uses Tian's double injection there.
+     - ``loop``, ``bias`` and ``comparator`` benches.
+   * - C4
+     - The half cell, which centres the search result, had no figure.
+     - moderate
+     - The trim bench prints ``half_lsb``.
+     - Row ``half_cell``, 0.25 +- 0.03 LSB at every corner; the planted fault.
+   * - C5
+     - The 0.5 V span was never calibrated and measured on transistors.
+     - moderate
+     - After its 1.0 V codes the whole bench drops SPAN and measures codes 256, 1365, 2048, 2730
+       and 4095 again, with no new calibration.
+     - Row ``inl_0v5`` at every corner with two mismatch samples.
+   * - C6
+     - A whole run took 7 to 10 minutes on one core, and the planted fault (the terminating leg's
+       driver with swapped outputs) reran a whole calibration alone (504 to 531 s). Once the
+       ladder is drawn every bench simulates the extracted GDS, so a patch to the ladder's
+       netlist would change nothing that is simulated.
+     - moderate
+     - The whole run uses KLU and looser truncation and relative tolerances, and each code is held
+       for two cycles. The circuit fault moves to the half cell, which stays schematic, and is
+       aimed at the short trim bench. The terminating leg on the wrong node becomes the layout
+       fault, a patch to the layout script.
+     - README times; ``half_cell`` and ``term_lsb`` rows under the faults check.
+   * - C7
+     - ``farspan_ladder`` kept a VDD port that nothing used.
+     - minor
+     - Its ports are exactly the nets of the drawn cell.
+     - LVS of the drawn ladder.
