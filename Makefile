@@ -6,9 +6,9 @@ export PYTHONPATH := $(CURDIR)/python
 
 RTL = rtl/farspan_sequencer.sv
 
-.PHONY: all setup rtl tables whole test pytest signoff clean
+.PHONY: all setup rtl tables layout picture whole test pytest signoff clean
 
-all: rtl tables
+all: rtl tables layout
 
 setup: build/.setup
 
@@ -26,6 +26,18 @@ tables: build/tables/gmid.csv
 
 build/tables/gmid.csv: python/farspan/tables.py | build/.setup
 	$(PYTHON) -m farspan.tables --out build/tables --jobs $(JOBS)
+
+layout: build/layout/farspan_ladder.gds
+
+# the script prints each branch's resistance and fails when the MSB branches differ
+build/layout/farspan_ladder.gds: layout/farspan_ladder.py | build/.setup
+	@mkdir -p build/layout
+	$(PYTHON) layout/farspan_ladder.py $@
+
+picture: doc/farspan_ladder.png
+
+doc/farspan_ladder.png: layout/picture.py build/layout/farspan_ladder.gds
+	$(PYTHON) layout/picture.py build/layout/farspan_ladder.gds $@
 
 # whole circuit at the typical corner: calibration, then the sampled codes
 whole: build/.setup rtl

@@ -1,0 +1,500 @@
+#!/usr/bin/env python3
+"""Draw farspan_ladder (spice/farspan_ladder.spice) on sky130A with gdstk.
+
+Units stand vertically in one row. Every group of units (the two parallel units of a leg half
+or of a series resistor) sits on a mirrored pair of slots, so its centroid is the row's centre
+and a linear gradient along the row scales every group alike, leaving the R-2R ratios and the
+MSB weights unchanged to first order. The MSB legs and their series units take the innermost
+slots, where a curved gradient spreads least and their tracks are shortest. The VREF and VREFN
+branches of every leg start at the rail's own pin and are sized to one resistance.
+"""
+
+import argparse
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20),
+}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+
+# sheet (ohm/sq) and cut (ohm) resistances of the kit's Magic extraction rules
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+# cut size, cut space, margin to the enclosing metals
+VIAS = {
+    "via1": (0.15, 0.17, 0.09), "via2": (0.2, 0.2, 0.09), "via3": (0.2, 0.2, 0.1),
+    "via4": (0.8, 0.8, 0.32),
+}
+
+# unit resistor
+UNIT_W = 5.73
+LEG_L = 175.205
+SERIES_L = 175.3
+HEAD = 2.08
+PITCH = 6.5
+SLOTS = 76
+
+# switch
+FINGER_W = 10.0
+H_FINGERS = 30
+L_FINGERS = 16
+STRIP = 0.36
+GATE = 0.15
+SWITCH_PITCH = 30.0
+SWITCH_OFFSET = 20.0
+
+# channels and branches
+TRACK_W = 1.2
+TRACK_PITCH = 1.7
+BRANCH_W = 4.0
+BRANCH_GAP = 0.6
+BRANCH_MIN = 1.0
+PAD = 50.0
+MSB_MATCH = 0.1
+SHARED_MAX = 0.03
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def node(k):
+    return {8: "N8", 9: "N9", 10: "N10", 11: "OUT"}.get(k, f"n{k}")
+
+
+TOP_NODES = {node(k) for k in range(0, 12, 2)}
+
+legs = {str(k): node(k) for k in range(12)}
+legs["T"] = "n0"
+
+# switch positions in their cluster, counted from the centre line
+switch_slot = {"8": -1, "10": 1, "6": -2, "4": 2, "2": -3, "0": 3, "T": -4,
+               "9": -1, "11": 1, "7": -2, "5": 2, "3": -3, "1": 3}
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
+
+    def cuts(self, via, x0, y0, x1, y1, margin=None):
+        size, space, default = VIAS[via]
+        margin = default if margin is None else margin
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if min(x1 - x0, y1 - y0) < size + 2 * margin - 1e-9:
+            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.rect(via, x, y, x + size, y + size)
+        return columns * rows
+
+    def text(self, layer, name, x, y):
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=5))
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *PINS[layer]))
+        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PINS[layer][0],
+                                  texttype=PINS[layer][1]))
+
+
+def slot_x(slot):
+    return (slot - (SLOTS - 1) / 2) * PITCH
+
+
+def gap_x(x):
+    """Centre of the gap between units nearest to x, clear of every head stub."""
+    index = round(x / PITCH)
+    return index * PITCH
+
+
+def place_units():
+    """Mirrored slot pairs from the centre outwards: (group, top net, bottom net, length)."""
+    groups = []
+    for k in range(11, -1, -1):
+        groups.append(leg_halves(str(k)))
+        if k > 0:
+            series = k - 1
+            a, b = node(series), node(series + 1)
+            top, bottom = (a, b) if a in TOP_NODES else (b, a)
+            groups.append([(f"rs{series}", top, bottom, SERIES_L)])
+    groups.append(leg_halves("T"))
+    order = [half for group in groups for half in group]
+    units = {}
+    for rank, (name, top, bottom, length) in enumerate(order, start=1):
+        left = SLOTS // 2 - rank
+        right = SLOTS // 2 - 1 + rank
+        units[left] = (name + "a", top, bottom, length)
+        units[right] = (name + "b", top, bottom, length)
+    units[0] = ("dummy_left", "VSS", "VSS", SERIES_L)
+    units[SLOTS - 1] = ("dummy_right", "VSS", "VSS", SERIES_L)
+    return units, [item[0] for item in order]
+
+
+def leg_halves(leg):
+    ladder = legs[leg]
+    middle, switched = f"m{leg}", f"s{leg}"
+    if ladder in TOP_NODES:
+        return [(f"ru{leg}", ladder, middle, LEG_L), (f"rl{leg}", switched, middle, LEG_L)]
+    return [(f"ru{leg}", middle, ladder, LEG_L), (f"rl{leg}", middle, switched, LEG_L)]
+
+
+def draw_unit(lay, xc, length):
+    half = UNIT_W / 2
+    lay.rect("poly", xc - half, -HEAD, xc + half, length + HEAD)
+    lay.rect("polyres", xc - half, 0, xc + half, length)
+    for y0, y1 in ((length, length + HEAD), (-HEAD, 0)):
+        body_edge = length if y0 == length else 0
+        sign = 1 if y0 == length else -1
+        for i in range(8):
+            x = xc - 2.58 + 0.71 * i
+            lay.rect("licon", x, body_edge, x + 0.19, body_edge + sign * 2.0)
+        lay.rect("li", xc - half, body_edge - sign * 0.08, xc + half, body_edge + sign * HEAD)
+        for i in range(16):
+            for j in range(6):
+                x = xc - 2.785 + 0.36 * i
+                y = body_edge + sign * (0.01 + 0.36 * j)
+                lay.rect("mcon", x, y, x + 0.17, y + sign * 0.17)
+        lay.rect("met1", xc - 2.845, body_edge - sign * 0.025, xc + 2.845, body_edge + sign * 2.02)
+        lay.cuts("via1", xc - 2.7, body_edge + sign * 0.1, xc + 2.7, body_edge + sign * 1.95)
+        lay.rect("met2", xc - 2.8, body_edge + sign * 0.05, xc + 2.8, body_edge + sign * 2.0)
+
+
+def draw_switch(lay, x0, y0, flip, leg):
+    """nfet pair of one leg in one diffusion: H fingers to r, L fingers to g, s shared."""
+    s = -1 if flip else 1
+    X = lambda x: x0 + x
+    Y = lambda y: y0 + s * y
+    gates = H_FINGERS + L_FINGERS
+    step = STRIP + GATE
+    length = (gates + 1) * STRIP + gates * GATE
+    lay.rect("diff", X(0), Y(0), X(length), Y(FINGER_W))
+    lay.rect("nsdm", X(-0.125), Y(-0.125), X(length + 0.125), Y(FINGER_W + 0.125))
+
+    # gates, H fingers joined on the far side and L fingers on the near side
+    for g in range(gates):
+        gx = g * step + STRIP
+        if g < H_FINGERS:
+            lay.rect("poly", X(gx), Y(-0.13), X(gx + GATE), Y(FINGER_W + 0.70))
+        else:
+            lay.rect("poly", X(gx), Y(-0.70), X(gx + GATE), Y(FINGER_W + 0.13))
+    bars = {}
+    for name, first, last, yb in (("H", 0, H_FINGERS - 1, FINGER_W + 0.35),
+                                  ("L", H_FINGERS, gates - 1, -0.70)):
+        bx0 = first * step + STRIP
+        bx1 = last * step + STRIP + GATE
+        lay.rect("poly", X(bx0 - 0.1), Y(yb), X(bx1 + 0.1), Y(yb + 0.35))
+        lay.rect("npc", X(bx0 - 0.2), Y(yb - 0.01), X(bx1 + 0.2), Y(yb + 0.36))
+        for g in range(first, last + 1):
+            cx = g * step + STRIP + GATE / 2
+            lay.rect("licon", X(cx - 0.085), Y(yb + 0.09), X(cx + 0.085), Y(yb + 0.26))
+            lay.rect("mcon", X(cx - 0.085), Y(yb + 0.09), X(cx + 0.085), Y(yb + 0.26))
+        lay.rect("li", X(bx0 - 0.1), Y(yb + 0.01), X(bx1 + 0.1), Y(yb + 0.34))
+        lay.rect("met1", X(bx0 - 0.1), Y(yb + 0.01), X(bx1 + 0.1), Y(yb + 0.34))
+        bars[name] = (X(bx0), Y(yb + 0.01), X(bx1), Y(yb + 0.34))
+    lay.pin("met1", "H" + leg, *bars["H"])
+    lay.pin("met1", "L" + leg, *bars["L"])
+
+    # source and drain strips
+    r_strips, g_strips, s_strips = [], [], []
+    for j in range(gates + 1):
+        cx = j * step + STRIP / 2
+        if j % 2 == 0:
+            s_strips.append(cx)
+        elif j < H_FINGERS:
+            r_strips.append(cx)
+        else:
+            g_strips.append(cx)
+        y = 0.1
+        while y + 0.17 <= FINGER_W - 0.1 + 1e-9:
+            lay.rect("licon", X(cx - 0.085), Y(y), X(cx + 0.085), Y(y + 0.17))
+            y += 0.34
+        lay.rect("li", X(cx - 0.085), Y(0.02), X(cx + 0.085), Y(FINGER_W - 0.02))
+        y = 0.1
+        while y + 0.17 <= FINGER_W - 0.1 + 1e-9:
+            lay.rect("mcon", X(cx - 0.085), Y(y), X(cx + 0.085), Y(y + 0.17))
+            y += 0.36
+        lay.rect("met1", X(cx - 0.15), Y(0), X(cx + 0.15), Y(FINGER_W))
+
+    # buses on met2: s on the near side, r and g on the far side
+    buses = {"s": (0.3, 4.6, s_strips), "r": (5.2, 9.7, r_strips), "g": (5.2, 9.7, g_strips)}
+    spans = {}
+    for name, (b0, b1, strips) in buses.items():
+        bx0, bx1 = strips[0] - 0.2, strips[-1] + 0.2
+        lay.rect("met2", X(bx0), Y(b0), X(bx1), Y(b1))
+        for cx in strips:
+            lay.cuts("via1", X(cx - 0.15), Y(b0), X(cx + 0.15), Y(b1), margin=0.075)
+        spans[name] = (X(bx0), Y(b0), X(bx1), Y(b1))
+
+    # substrate ties on both sides, joined to the VSS bar beyond the H gates
+    for tx in (-1.0, length + 0.5):
+        lay.rect("tap", X(tx), Y(-0.3), X(tx + 0.5), Y(FINGER_W + 0.3))
+        lay.rect("psdm", X(tx - 0.125), Y(-0.425), X(tx + 0.625), Y(FINGER_W + 0.425))
+        cx = tx + 0.25
+        y = -0.15
+        while y + 0.17 <= FINGER_W + 0.15 + 1e-9:
+            lay.rect("licon", X(cx - 0.085), Y(y), X(cx + 0.085), Y(y + 0.17))
+            lay.rect("mcon", X(cx - 0.085), Y(y), X(cx + 0.085), Y(y + 0.17))
+            y += 0.36
+        lay.rect("li", X(cx - 0.085), Y(-0.28), X(cx + 0.085), Y(FINGER_W + 0.28))
+        lay.rect("met1", X(cx - 0.15), Y(-0.3), X(cx + 0.15), Y(FINGER_W + 2.0))
+    return spans, length
+
+
+def segment_ohm(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+def build(name):
+    lay = Layout(name)
+    units, order = place_units()
+
+    # resistor row
+    lengths = []
+    for slot, (unit, top, bottom, length) in units.items():
+        draw_unit(lay, slot_x(slot), length)
+        lengths.append(length)
+    x_first, x_last = slot_x(0) - UNIT_W / 2, slot_x(SLOTS - 1) + UNIT_W / 2
+    top_edge = max(lengths) + HEAD
+    lay.rect("psdm", x_first - 0.11, -HEAD - 0.11, x_last + 0.11, top_edge + 0.11)
+    lay.rect("npc", x_first - 0.095, -HEAD - 0.095, x_last + 0.095, top_edge + 0.095)
+    lay.rect("rpm", x_first - 0.2, -HEAD - 0.2, x_last + 0.2, top_edge + 0.2)
+
+    # nets of each channel, innermost track first
+    channel = {"top": {}, "bottom": {}}
+    for slot, (unit, top, bottom, length) in units.items():
+        channel["top"].setdefault(top, []).append((slot_x(slot), length + 1.0))
+        channel["bottom"].setdefault(bottom, []).append((slot_x(slot), -1.0))
+    switch_side = {leg: ("top" if legs[leg] in TOP_NODES else "bottom") for leg in legs}
+
+    def rank(net):
+        kind = 0 if net == "VSS" else 1 if net[0] in "nNO" else 2 if net[0] == "m" else 3
+        return (kind, net)
+
+    tracks = {}
+    y_top = top_edge + 1.2
+    y_bottom = -HEAD - 1.2
+    for side in ("top", "bottom"):
+        nets = sorted(set(channel[side]) | {f"s{leg}" for leg in legs if switch_side[leg] == side}
+                      | {"VSS"}, key=rank)
+        for t, net in enumerate(nets):
+            if side == "top":
+                y0 = y_top + t * TRACK_PITCH
+                tracks[(side, net)] = (y0, y0 + TRACK_W)
+            else:
+                y1 = y_bottom - t * TRACK_PITCH
+                tracks[(side, net)] = (y1 - TRACK_W, y1)
+    depth = {side: len([k for k in tracks if k[0] == side]) * TRACK_PITCH for side in channel}
+    switch_y = {"top": y_top + depth["top"] + 1.5, "bottom": y_bottom - depth["bottom"] - 1.5}
+
+    # head stubs
+    reach = {key: [] for key in tracks}
+    for side in channel:
+        for net, points in channel[side].items():
+            y0, y1 = tracks[(side, net)]
+            for x, y_head in points:
+                lay.rect("met2", x - 1.0, y_head, x + 1.0, y1 if side == "top" else y0)
+                lay.cuts("via2", x - 1.0, y0, x + 1.0, y1)
+                reach[(side, net)].append(x)
+    # switches
+    ends = {}
+    vss_bar = {}
+    for leg, side in switch_side.items():
+        slot = switch_slot[leg]
+        sign = 1 if slot > 0 else -1
+        centre = sign * (SWITCH_OFFSET + (abs(slot) - 1) * SWITCH_PITCH)
+        gates = H_FINGERS + L_FINGERS
+        length = (gates + 1) * STRIP + gates * GATE
+        x0 = snap(centre - length / 2)
+        spans, _ = draw_switch(lay, x0, switch_y[side], side == "bottom", leg)
+        sx0, sy0, sx1, sy1 = spans["s"]
+        xs = gap_x(x0 + H_FINGERS * (STRIP + GATE))
+        y0, y1 = tracks[(side, f"s{leg}")]
+        if side == "top":
+            lay.rect("met2", xs - 0.5, y0, xs + 0.5, max(sy0, sy1))
+        else:
+            lay.rect("met2", xs - 0.5, y1, xs + 0.5, min(sy0, sy1))
+        lay.cuts("via2", xs - 0.5, y0, xs + 0.5, y1)
+        reach[(side, f"s{leg}")].append(xs)
+        ends[("VREF", leg)] = spans["r"]
+        ends[("VREFN", leg)] = spans["g"]
+        vss_bar.setdefault(side, []).append((x0 - 1.0, x0 + length + 1.0))
+
+    # channel tracks
+    x_vss = x_first - 4.0
+    for (side, net), xs in reach.items():
+        y0, y1 = tracks[(side, net)]
+        if net == "VSS":
+            xs = xs + [x_vss]
+        lay.rect("met3", min(xs) - 1.0, y0, max(xs) + 1.0, y1)
+        if net in ("N8", "N9", "N10", "OUT"):
+            lay.pin("met3", net, min(xs) - 1.0, y0, min(xs) + 1.0, y1)
+        elif net != "VSS":
+            lay.text("met3", net, min(xs), (y0 + y1) / 2)
+
+    # VSS: bars over the switch ties, stubs to the innermost tracks, one spine down the left side
+    for side, spans in vss_bar.items():
+        sign = 1 if side == "top" else -1
+        bx0 = min(a for a, b in spans) - 1.0
+        bx1 = max(b for a, b in spans) + 1.0
+        ya = switch_y[side] + sign * (FINGER_W + 1.2)
+        yb = switch_y[side] + sign * (FINGER_W + 2.0)
+        lay.rect("met1", bx0, ya, bx1, yb)
+        xs = gap_x(bx0 - PITCH)
+        lay.rect("met1", xs - 0.5, ya, bx0 + 0.5, yb)
+        lay.cuts("via1", xs - 0.5, ya, xs + 0.5, yb)
+        y0, y1 = tracks[(side, "VSS")]
+        lay.rect("met2", xs - 0.5, yb, xs + 0.5, y0 if side == "top" else y1)
+        lay.cuts("via2", xs - 0.5, y0, xs + 0.5, y1)
+        reach[(side, "VSS")].append(xs)
+        lay.rect("met3", xs - 1.0, y0, xs + 1.0, y1)
+    vt = tracks[("top", "VSS")]
+    vb = tracks[("bottom", "VSS")]
+    lay.rect("met3", x_vss - 1.0, vb[0], x_vss + 1.0, vt[1])
+    lay.pin("met3", "VSS", x_vss - 1.0, vb[0], x_vss + 1.0, vt[1])
+
+    branches, shared = route_rails(lay, ends, max(lengths))
+    return lay, order, units, branches, shared
+
+
+def route_rails(lay, ends, body):
+    """Star branches: pin pad on met5, landing on met4, met3 jog in the body region, met4 riser."""
+    middle = body / 2
+    centres = {"VREF": middle + 28.0, "VREFN": middle - 28.0}
+    land = BRANCH_W / 2 + 0.5
+    plan = []
+    for rail, centre in centres.items():
+        members = sorted((leg for r, leg in ends if r == rail),
+                         key=lambda leg: (ends[(rail, leg)][0] + ends[(rail, leg)][2]) / 2)
+        left = [leg for leg in members if ends[(rail, leg)][0] < 0]
+        right = [leg for leg in members if ends[(rail, leg)][0] > 0]
+        levels = max(len(left), len(right))
+        pitch = BRANCH_W + BRANCH_GAP
+        for group, xland in ((left, -land - BRANCH_W / 2), (right, land + BRANCH_W / 2)):
+            for i, leg in enumerate(group):
+                y = centre + (i - (levels - 1) / 2) * pitch
+                plan.append((rail, leg, snap(xland), snap(y)))
+
+    # resistance of each branch at full width, then narrow the risers to the largest
+    def geometry(rail, leg, xland, y):
+        ex0, ey0, ex1, ey1 = ends[(rail, leg)]
+        xe = snap((ex0 + ex1) / 2)
+        ye = snap((ey0 + ey1) / 2)
+        return xe, ye, abs(xe - xland), abs(ye - y)
+
+    def fixed_ohm(horizontal):
+        half = BRANCH_W / 2
+        via4 = CUT["via4"] / cut_count("via4", BRANCH_W, BRANCH_W)
+        via3 = CUT["via3"] / cut_count("via3", BRANCH_W, BRANCH_W)
+        via2 = CUT["via2"] / cut_count("via2", BRANCH_W, BRANCH_W)
+        return (via4 + 3 * via3 + via2 + segment_ohm("met3", horizontal, BRANCH_W)
+                + 2 * segment_ohm("met4", half, BRANCH_W))
+
+    def riser_ohm(vertical, width):
+        return segment_ohm("met4", vertical - BRANCH_W, width)
+
+    target = max(fixed_ohm(h) + riser_ohm(v, BRANCH_W)
+                 for xe, ye, h, v in (geometry(*p) for p in plan))
+    branches = {}
+    for rail, leg, xland, y in plan:
+        xe, ye, h, v = geometry(rail, leg, xland, y)
+        spare = target - fixed_ohm(h)
+        width = snap(max(BRANCH_MIN, min(BRANCH_W, SHEET["met4"] * (v - BRANCH_W) / spare)))
+        half = BRANCH_W / 2
+
+        # landing under the pin, jog, riser, end stack on the switch bus
+        lay.rect("met4", xland - half, y - half, xland + half, y + half)
+        lay.cuts("via4", xland - half, y - half, xland + half, y + half)
+        lay.cuts("via3", xland - half, y - half, xland + half, y + half)
+        lay.rect("met3", min(xland, xe) - half, y - half, max(xland, xe) + half, y + half)
+        lay.rect("met4", xe - half, y - half, xe + half, y + half)
+        lay.cuts("via3", xe - half, y - half, xe + half, y + half)
+        sign = 1 if ye > y else -1
+        lay.rect("met4", xe - width / 2, y, xe + width / 2, ye)
+        lay.rect("met4", xe - half, ye - half, xe + half, ye + half)
+        lay.rect("met3", xe - half, ye - half, xe + half, ye + half)
+        lay.cuts("via3", xe - half, ye - half, xe + half, ye + half)
+        lay.cuts("via2", xe - half, ye - half, xe + half, ye + half)
+        branches[(rail, leg)] = fixed_ohm(h) + riser_ohm(v, width)
+
+    # pin pads; the landings of a rail span part of its pad, which is the only shared metal
+    shared = {}
+    for rail, centre in centres.items():
+        ys = [y for r, leg, x, y in plan if r == rail]
+        y0, y1 = min(ys) - BRANCH_W / 2, max(ys) + BRANCH_W / 2
+        height = max(PAD, y1 - y0 + 2.0)
+        lay.rect("met5", -PAD / 2, centre - height / 2, PAD / 2, centre + height / 2)
+        lay.pin("met5", rail, -PAD / 2, centre - height / 2, PAD / 2, centre + height / 2)
+        span_y = max(ys) - min(ys)
+        span_x = 2 * (land + BRANCH_W / 2)
+        shared[rail] = SHEET["met5"] * (span_y / PAD + span_x / height)
+    return branches, shared
+
+
+def cut_count(via, width, height):
+    size, space, margin = VIAS[via]
+    per = lambda d: int((d - 2 * margin - size) / (size + space) + 1e-9) + 1
+    return per(width) * per(height)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    args = parser.parse_args()
+
+    lay, order, units, branches, shared = build("farspan_ladder")
+
+    (x0, y0), (x1, y1) = lay.cell.bounding_box()
+    print(f"slot order from the centre: {' '.join(order)}")
+    print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    print("branch resistance from the pin to the switch bus (ohm)")
+    print("leg    VREF    VREFN")
+    for leg in [str(k) for k in range(12)] + ["T"]:
+        print(f"{leg:>3} {branches[('VREF', leg)]:7.3f} {branches[('VREFN', leg)]:7.3f}")
+    for rail, ohm in shared.items():
+        print(f"{rail} shared inside the cell (pin pad across its landings): {ohm:.4f} ohm")
+
+    failed = False
+    for rail in ("VREF", "VREFN"):
+        msb = [branches[(rail, str(k))] for k in (8, 9, 10, 11)]
+        spread = max(msb) - min(msb)
+        print(f"{rail} MSB branch spread: {spread:.4f} ohm")
+        if spread > MSB_MATCH:
+            print(f"error: {rail} MSB branches differ by more than {MSB_MATCH} ohm")
+            failed = True
+        if shared[rail] > SHARED_MAX:
+            print(f"error: {rail} shares more than {SHARED_MAX} ohm inside the cell")
+            failed = True
+    if failed:
+        return 1
+    library = gdstk.Library("farspan_ladder", unit=1e-6, precision=1e-9)
+    library.add(lay.cell)
+    library.write_gds(args.gds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
