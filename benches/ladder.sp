@@ -35,7 +35,7 @@ xd10 in10 h10 l10 vdd 0 farspan_driver
 xd11 in11 h11 l11 vdd 0 farspan_driver
 xdt int ht lt vdd 0 farspan_driver
 
-xl out n8 n9 n10 vref vrefn vdd 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
+xl out n8 n9 n10 vref vrefn 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
 
 * replica of a leg unit for the leg currents
 irep 0 rep 10u
@@ -73,6 +73,7 @@ let codes[5] = 2048
 let codes[6] = 2730
 let codes[7] = 4095
 let vout = vector(8)
+let term = vector(2)
 * on-resistance of every switch, from two alternating codes
 while p < 2
   let code = patterns[p]
@@ -89,9 +90,9 @@ while p < 2
   foreach leg 0 1 2 3 4 5 6 7 8 9 10 11 t
     let current = (v(xl.m$leg) - v(xl.s$leg)) / runit
     if v(h$leg) > half
-      let ronref[index] = (v(xl.s$leg) - v(xl.r$leg)) / current
+      let ronref[index] = (v(xl.s$leg) - v(vref)) / current
     else
-      let rongnd[index] = (v(xl.s$leg) - v(xl.g$leg)) / current
+      let rongnd[index] = (v(xl.s$leg) - v(vrefn)) / current
     end
     let index = index + 1
   end
@@ -125,6 +126,22 @@ if vecmax(inl) < worst
   let results[4] = -worst
 end
 
+* terminating leg on against off at mid-scale
+let k = 0
+while k < 12
+  let level = (floor(2048 / 2^k) - 2 * floor(2048 / 2^(k + 1))) * 2 * half
+  alter vin$&k dc = $&level
+  let k = k + 1
+end
+op
+let term[0] = v(out)
+let level = 2 * half
+alter vint dc = $&level
+op
+let term[1] = v(out)
+let results[3] = (term[1] - term[0]) / ((v(vref) - v(vrefn)) / 4096)
+alter vint dc = 0
+
 * dead time of leg 11 with the ladder at 0x555, input pulsed
 let k = 0
 while k < 11
@@ -148,11 +165,13 @@ let ron_ref = results[0]
 let ron_gnd = results[1]
 let ron_diff = results[2]
 let uncal_inl = results[4]
+let termstep = results[3]
 echo "ron_ref_ohm = $&ron_ref"
 echo "ron_gnd_ohm = $&ron_gnd"
 echo "ron_diff_ohm = $&ron_diff"
 echo "dead_time_ns = $&dead"
 echo "uncal_inl_lsb = $&uncal_inl"
+echo "term_lsb = $&termstep"
 .endc
 
 .end
