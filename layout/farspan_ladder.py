@@ -10,6 +10,7 @@ branches of every leg start at the rail's own pin and are sized to one resistanc
 """
 
 import argparse
+import datetime
 import sys
 
 import gdstk
@@ -49,16 +50,21 @@ H_FINGERS = 30
 L_FINGERS = 16
 STRIP = 0.36
 GATE = 0.15
-SWITCH_PITCH = 30.0
+SWITCH_PITCH = 27.0
 SWITCH_OFFSET = 20.0
+BUS_H = 4.5
 
 # channels and branches
 TRACK_W = 1.2
-TRACK_PITCH = 1.7
-BRANCH_W = 4.0
+LEG_TRACK_W = 2.4
+TRACK_GAP = 0.5
+STUB_W = 3.5
+DOUBLED = 4.0
+BRANCH_W = 5.0
 BRANCH_GAP = 0.6
-BRANCH_MIN = 1.0
+BRANCH_MIN = 0.5
 PAD = 50.0
+MSB = ("8", "9", "10", "11")
 MSB_MATCH = 0.1
 SHARED_MAX = 0.03
 
@@ -240,7 +246,8 @@ def draw_switch(lay, x0, y0, flip, leg):
         lay.rect("met1", X(cx - 0.15), Y(0), X(cx + 0.15), Y(FINGER_W))
 
     # buses on met2: s on the near side, r and g on the far side
-    buses = {"s": (0.3, 4.6, s_strips), "r": (5.2, 9.7, r_strips), "g": (5.2, 9.7, g_strips)}
+    buses = {"s": (0.3, 4.6, s_strips), "r": (5.2, 5.2 + BUS_H, r_strips),
+             "g": (5.2, 5.2 + BUS_H, g_strips)}
     spans = {}
     for name, (b0, b1, strips) in buses.items():
         bx0, bx1 = strips[0] - 0.2, strips[-1] + 0.2
@@ -290,25 +297,29 @@ def build(name):
         channel["bottom"].setdefault(bottom, []).append((slot_x(slot), -1.0))
     switch_side = {leg: ("top" if legs[leg] in TOP_NODES else "bottom") for leg in legs}
 
+    # the leg currents' tracks are wide; m is nearest the units and s nearest the switches
     def rank(net):
-        kind = 0 if net == "VSS" else 1 if net[0] in "nNO" else 2 if net[0] == "m" else 3
+        kind = 0 if net[0] == "m" else 1 if net[0] in "nNO" else 2 if net == "VSS" else 3
         return (kind, net)
 
+    def width(net):
+        return LEG_TRACK_W if net[0] in "ms" else TRACK_W
+
     tracks = {}
-    y_top = top_edge + 1.2
-    y_bottom = -HEAD - 1.2
+    depth = {}
     for side in ("top", "bottom"):
         nets = sorted(set(channel[side]) | {f"s{leg}" for leg in legs if switch_side[leg] == side}
                       | {"VSS"}, key=rank)
-        for t, net in enumerate(nets):
+        edge = top_edge + 1.2 if side == "top" else -HEAD - 1.2
+        for net in nets:
             if side == "top":
-                y0 = y_top + t * TRACK_PITCH
-                tracks[(side, net)] = (y0, y0 + TRACK_W)
+                tracks[(side, net)] = (edge, edge + width(net))
+                edge += width(net) + TRACK_GAP
             else:
-                y1 = y_bottom - t * TRACK_PITCH
-                tracks[(side, net)] = (y1 - TRACK_W, y1)
-    depth = {side: len([k for k in tracks if k[0] == side]) * TRACK_PITCH for side in channel}
-    switch_y = {"top": y_top + depth["top"] + 1.5, "bottom": y_bottom - depth["bottom"] - 1.5}
+                tracks[(side, net)] = (edge - width(net), edge)
+                edge -= width(net) + TRACK_GAP
+        depth[side] = edge
+    switch_y = {"top": depth["top"] + 1.5, "bottom": depth["bottom"] - 1.5}
 
     # head stubs
     reach = {key: [] for key in tracks}
@@ -316,11 +327,19 @@ def build(name):
         for net, points in channel[side].items():
             y0, y1 = tracks[(side, net)]
             for x, y_head in points:
-                lay.rect("met2", x - 1.0, y_head, x + 1.0, y1 if side == "top" else y0)
-                lay.cuts("via2", x - 1.0, y0, x + 1.0, y1)
+                near = y0 if side == "top" else y1
+                lay.rect("met2", x - STUB_W / 2, y_head, x + STUB_W / 2, y1 if side == "top" else y0)
+                lay.cuts("via2", x - STUB_W / 2, y0, x + STUB_W / 2, y1)
+
+                # long stubs are doubled on met1, which the channel leaves free
+                if abs(near - y_head) > DOUBLED:
+                    inner = near - 1.6 if side == "top" else near + 1.6
+                    lay.rect("met1", x - STUB_W / 2, y_head, x + STUB_W / 2, near)
+                    lay.cuts("via1", x - STUB_W / 2, inner, x + STUB_W / 2, near)
                 reach[(side, net)].append(x)
     # switches
     ends = {}
+    taps = {}
     vss_bar = {}
     for leg, side in switch_side.items():
         slot = switch_slot[leg]
@@ -334,11 +353,12 @@ def build(name):
         xs = gap_x(x0 + H_FINGERS * (STRIP + GATE))
         y0, y1 = tracks[(side, f"s{leg}")]
         if side == "top":
-            lay.rect("met2", xs - 0.5, y0, xs + 0.5, max(sy0, sy1))
+            lay.rect("met2", xs - 1.0, y0, xs + 1.0, max(sy0, sy1))
         else:
-            lay.rect("met2", xs - 0.5, y1, xs + 0.5, min(sy0, sy1))
-        lay.cuts("via2", xs - 0.5, y0, xs + 0.5, y1)
+            lay.rect("met2", xs - 1.0, y1, xs + 1.0, min(sy0, sy1))
+        lay.cuts("via2", xs - 1.0, y0, xs + 1.0, y1)
         reach[(side, f"s{leg}")].append(xs)
+        taps[leg] = (xs, (sy0 + sy1) / 2)
         ends[("VREF", leg)] = spans["r"]
         ends[("VREFN", leg)] = spans["g"]
         vss_bar.setdefault(side, []).append((x0 - 1.0, x0 + length + 1.0))
@@ -349,7 +369,7 @@ def build(name):
         y0, y1 = tracks[(side, net)]
         if net == "VSS":
             xs = xs + [x_vss]
-        lay.rect("met3", min(xs) - 1.0, y0, max(xs) + 1.0, y1)
+        lay.rect("met3", min(xs) - STUB_W / 2, y0, max(xs) + STUB_W / 2, y1)
         if net in ("N8", "N9", "N10", "OUT"):
             lay.pin("met3", net, min(xs) - 1.0, y0, min(xs) + 1.0, y1)
         elif net != "VSS":
@@ -376,11 +396,47 @@ def build(name):
     lay.rect("met3", x_vss - 1.0, vb[0], x_vss + 1.0, vt[1])
     lay.pin("met3", "VSS", x_vss - 1.0, vb[0], x_vss + 1.0, vt[1])
 
-    branches, shared = route_rails(lay, ends, max(lengths))
-    return lay, order, units, branches, shared
+    # leg wiring between the switch and the units, and between the two halves of the leg
+    def stub(x, y, side, net, wide=STUB_W, doubled=True):
+        y0, y1 = tracks[(side, net)]
+        near = y0 if side == "top" else y1
+        ohm = segment_ohm("met2", abs((y0 + y1) / 2 - y), wide)
+        if doubled and abs(near - y) > DOUBLED:
+            lower = (segment_ohm("met1", abs(near - y), wide)
+                     + CUT["via1"] / cut_count("via1", wide, 1.6))
+            ohm = ohm * lower / (ohm + lower)
+        return ohm + CUT["via2"] / cut_count("via2", wide, y1 - y0)
+
+    def track(xa, xb):
+        return segment_ohm("met3", abs(xa - xb), LEG_TRACK_W)
+
+    head = {}
+    for slot, (unit, top, bottom, length) in units.items():
+        head[unit] = (slot_x(slot), {"top": length + 1.0, "bottom": -1.0})
+    wiring = {}
+    for leg, side in switch_side.items():
+        net = f"s{leg}"
+        xs, ys = taps[leg]
+        paths = []
+        for copy in "ab":
+            x, y = head[f"rl{leg}{copy}"]
+            paths.append(stub(x, y[side], side, net) + track(x, xs))
+        switched = stub(xs, ys, side, net, 2.0, False) + paths[0] * paths[1] / (paths[0] + paths[1])
+        other = "bottom" if side == "top" else "top"
+        halves = []
+        for copy in "ab":
+            xu, yu = head[f"ru{leg}{copy}"]
+            xl, yl = head[f"rl{leg}{copy}"]
+            halves.append(stub(xu, yu[other], other, f"m{leg}") + track(xu, xl)
+                          + stub(xl, yl[other], other, f"m{leg}"))
+        middle = halves[0] * halves[1] / (halves[0] + halves[1])
+        wiring[leg] = (switched, middle)
+
+    branches, shared = route_rails(lay, ends, max(lengths), wiring)
+    return lay, order, units, branches, shared, wiring
 
 
-def route_rails(lay, ends, body):
+def route_rails(lay, ends, body, wiring):
     """Star branches: pin pad on met5, landing on met4, met3 jog in the body region, met4 riser."""
     middle = body / 2
     centres = {"VREF": middle + 28.0, "VREFN": middle - 28.0}
@@ -409,20 +465,27 @@ def route_rails(lay, ends, body):
         half = BRANCH_W / 2
         via4 = CUT["via4"] / cut_count("via4", BRANCH_W, BRANCH_W)
         via3 = CUT["via3"] / cut_count("via3", BRANCH_W, BRANCH_W)
-        via2 = CUT["via2"] / cut_count("via2", BRANCH_W, BRANCH_W)
+        via2 = CUT["via2"] / cut_count("via2", BRANCH_W, min(BRANCH_W, BUS_H))
         return (via4 + 3 * via3 + via2 + segment_ohm("met3", horizontal, BRANCH_W)
                 + 2 * segment_ohm("met4", half, BRANCH_W))
 
     def riser_ohm(vertical, width):
         return segment_ohm("met4", vertical - BRANCH_W, width)
 
-    target = max(fixed_ohm(h) + riser_ohm(v, BRANCH_W)
-                 for xe, ye, h, v in (geometry(*p) for p in plan))
+    # the MSB legs get the same wire from the pin to their units, and the others as close to
+    # it as their longer tracks allow
+    def leg_ohm(leg):
+        return sum(wiring[leg])
+
+    target = max(fixed_ohm(g[2]) + riser_ohm(g[3], BRANCH_W) + leg_ohm(p[1])
+                 for p, g in ((p, geometry(*p)) for p in plan) if p[1] in MSB)
     branches = {}
     for rail, leg, xland, y in plan:
         xe, ye, h, v = geometry(rail, leg, xland, y)
-        spare = target - fixed_ohm(h)
-        width = snap(max(BRANCH_MIN, min(BRANCH_W, SHEET["met4"] * (v - BRANCH_W) / spare)))
+        spare = target - fixed_ohm(h) - leg_ohm(leg)
+        width = BRANCH_W
+        if spare > 0:
+            width = snap(max(BRANCH_MIN, min(BRANCH_W, SHEET["met4"] * (v - BRANCH_W) / spare)))
         half = BRANCH_W / 2
 
         # landing under the pin, jog, riser, end stack on the switch bus
@@ -432,12 +495,13 @@ def route_rails(lay, ends, body):
         lay.rect("met3", min(xland, xe) - half, y - half, max(xland, xe) + half, y + half)
         lay.rect("met4", xe - half, y - half, xe + half, y + half)
         lay.cuts("via3", xe - half, y - half, xe + half, y + half)
-        sign = 1 if ye > y else -1
         lay.rect("met4", xe - width / 2, y, xe + width / 2, ye)
+        ex0, ey0, ex1, ey1 = ends[(rail, leg)]
+        bus = min(half, abs(ey1 - ey0) / 2)
         lay.rect("met4", xe - half, ye - half, xe + half, ye + half)
         lay.rect("met3", xe - half, ye - half, xe + half, ye + half)
         lay.cuts("via3", xe - half, ye - half, xe + half, ye + half)
-        lay.cuts("via2", xe - half, ye - half, xe + half, ye + half)
+        lay.cuts("via2", xe - half, ye - bus, xe + half, ye + bus)
         branches[(rail, leg)] = fixed_ohm(h) + riser_ohm(v, width)
 
     # pin pads; the landings of a rail span part of its pad, which is the only shared metal
@@ -465,21 +529,28 @@ def main():
     parser.add_argument("gds")
     args = parser.parse_args()
 
-    lay, order, units, branches, shared = build("farspan_ladder")
+    lay, order, units, branches, shared, wiring = build("farspan_ladder")
 
     (x0, y0), (x1, y1) = lay.cell.bounding_box()
     print(f"slot order from the centre: {' '.join(order)}")
     print(f"cell {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    print("branch resistance from the pin to the switch bus (ohm)")
-    print("leg    VREF    VREFN")
+    print("wire resistance of each leg, ohm: rail branches from the pin to the switch, "
+          "switch to units, between the leg's halves, and the branch from each pin to the units")
+    print("leg   VREF  VREFN  switch  middle  VREF-units  VREFN-units")
+    total = {}
     for leg in [str(k) for k in range(12)] + ["T"]:
-        print(f"{leg:>3} {branches[('VREF', leg)]:7.3f} {branches[('VREFN', leg)]:7.3f}")
+        switched, middle = wiring[leg]
+        for rail in ("VREF", "VREFN"):
+            total[(rail, leg)] = branches[(rail, leg)] + switched + middle
+        print(f"{leg:>3} {branches[('VREF', leg)]:6.3f} {branches[('VREFN', leg)]:6.3f} "
+              f"{switched:7.3f} {middle:7.3f} {total[('VREF', leg)]:11.3f} "
+              f"{total[('VREFN', leg)]:12.3f}")
     for rail, ohm in shared.items():
         print(f"{rail} shared inside the cell (pin pad across its landings): {ohm:.4f} ohm")
 
     failed = False
     for rail in ("VREF", "VREFN"):
-        msb = [branches[(rail, str(k))] for k in (8, 9, 10, 11)]
+        msb = [total[(rail, leg)] for leg in MSB]
         spread = max(msb) - min(msb)
         print(f"{rail} MSB branch spread: {spread:.4f} ohm")
         if spread > MSB_MATCH:
@@ -492,7 +563,8 @@ def main():
         return 1
     library = gdstk.Library("farspan_ladder", unit=1e-6, precision=1e-9)
     library.add(lay.cell)
-    library.write_gds(args.gds)
+    # a fixed time stamp keeps the file identical from run to run
+    library.write_gds(args.gds, timestamp=datetime.datetime(2000, 1, 1))
     return 0
 
 
