@@ -6,7 +6,9 @@ or of a series resistor) sits on a mirrored pair of slots, so its centroid is th
 and a linear gradient along the row scales every group alike, leaving the R-2R ratios and the
 MSB weights unchanged to first order. The MSB legs and their series units take the innermost
 slots, where a curved gradient spreads least and their tracks are shortest. The VREF and VREFN
-branches of every leg start at the rail's own pin and are sized to one resistance.
+branches of every leg start at the rail's own pin. The extraction is capacitance only, so the
+wire from each pin to the units of a leg is computed here from the drawn squares and cuts, the
+branch widths make it equal on the MSB legs, and the script fails when it is not.
 """
 
 import argparse
