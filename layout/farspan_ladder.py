@@ -46,15 +46,15 @@ HEAD = 2.08
 PITCH = 6.5
 SLOTS = 76
 
-# switch
-FINGER_W = 10.0
-H_FINGERS = 30
-L_FINGERS = 16
+# switch, wide fingers to keep the extracted netlist short
+FINGER_W = 20.0
+H_FINGERS = 15
+L_FINGERS = 8
 STRIP = 0.36
 GATE = 0.15
-SWITCH_PITCH = 27.0
-SWITCH_OFFSET = 20.0
-BUS_H = 4.5
+SWITCH_PITCH = 20.0
+SWITCH_OFFSET = 16.0
+BUS_H = FINGER_W / 2 - 0.6
 
 # channels and branches
 TRACK_W = 1.2
@@ -192,7 +192,7 @@ def draw_unit(lay, xc, length):
 
 
 def draw_switch(lay, x0, y0, flip, leg):
-    """nfet pair of one leg in one diffusion: H fingers to r, L fingers to g, s shared."""
+    """nfet pair of one leg in one diffusion: L fingers to VREFN, then H fingers to VREF."""
     s = -1 if flip else 1
     X = lambda x: x0 + x
     Y = lambda y: y0 + s * y
@@ -205,13 +205,13 @@ def draw_switch(lay, x0, y0, flip, leg):
     # gates, H fingers joined on the far side and L fingers on the near side
     for g in range(gates):
         gx = g * step + STRIP
-        if g < H_FINGERS:
+        if g >= L_FINGERS:
             lay.rect("poly", X(gx), Y(-0.13), X(gx + GATE), Y(FINGER_W + 0.70))
         else:
             lay.rect("poly", X(gx), Y(-0.70), X(gx + GATE), Y(FINGER_W + 0.13))
     bars = {}
-    for name, first, last, yb in (("H", 0, H_FINGERS - 1, FINGER_W + 0.35),
-                                  ("L", H_FINGERS, gates - 1, -0.70)):
+    for name, first, last, yb in (("H", L_FINGERS, gates - 1, FINGER_W + 0.35),
+                                  ("L", 0, L_FINGERS - 1, -0.70)):
         bx0 = first * step + STRIP
         bx1 = last * step + STRIP + GATE
         lay.rect("poly", X(bx0 - 0.1), Y(yb), X(bx1 + 0.1), Y(yb + 0.35))
@@ -232,10 +232,10 @@ def draw_switch(lay, x0, y0, flip, leg):
         cx = j * step + STRIP / 2
         if j % 2 == 0:
             s_strips.append(cx)
-        elif j < H_FINGERS:
-            r_strips.append(cx)
-        else:
+        elif j < L_FINGERS:
             g_strips.append(cx)
+        else:
+            r_strips.append(cx)
         y = 0.1
         while y + 0.17 <= FINGER_W - 0.1 + 1e-9:
             lay.rect("licon", X(cx - 0.085), Y(y), X(cx + 0.085), Y(y + 0.17))
@@ -248,8 +248,9 @@ def draw_switch(lay, x0, y0, flip, leg):
         lay.rect("met1", X(cx - 0.15), Y(0), X(cx + 0.15), Y(FINGER_W))
 
     # buses on met2: s on the near side, r and g on the far side
-    buses = {"s": (0.3, 4.6, s_strips), "r": (5.2, 5.2 + BUS_H, r_strips),
-             "g": (5.2, 5.2 + BUS_H, g_strips)}
+    buses = {"s": (0.3, FINGER_W / 2 - 0.3, s_strips),
+             "r": (FINGER_W / 2 + 0.3, FINGER_W / 2 + 0.3 + BUS_H, r_strips),
+             "g": (FINGER_W / 2 + 0.3, FINGER_W / 2 + 0.3 + BUS_H, g_strips)}
     spans = {}
     for name, (b0, b1, strips) in buses.items():
         bx0, bx1 = strips[0] - 0.2, strips[-1] + 0.2
@@ -352,7 +353,7 @@ def build(name):
         x0 = snap(centre - length / 2)
         spans, _ = draw_switch(lay, x0, switch_y[side], side == "bottom", leg)
         sx0, sy0, sx1, sy1 = spans["s"]
-        xs = gap_x(x0 + H_FINGERS * (STRIP + GATE))
+        xs = gap_x(x0 + length / 2)
         y0, y1 = tracks[(side, f"s{leg}")]
         if side == "top":
             lay.rect("met2", xs - 1.0, y0, xs + 1.0, max(sy0, sy1))
@@ -463,11 +464,20 @@ def route_rails(lay, ends, body, wiring):
         ye = snap((ey0 + ey1) / 2)
         return xe, ye, abs(xe - xland), abs(ye - y)
 
-    def fixed_ohm(horizontal):
+    def stack(rail, leg):
+        """Part of the switch bus under the end pad, where the via2 cuts go."""
+        ex0, ey0, ex1, ey1 = ends[(rail, leg)]
+        xe, ye = snap((ex0 + ex1) / 2), snap((ey0 + ey1) / 2)
+        half_x = min(BRANCH_W, abs(ex1 - ex0)) / 2
+        half_y = min(BRANCH_W, abs(ey1 - ey0)) / 2
+        return xe - half_x, ye - half_y, xe + half_x, ye + half_y
+
+    def fixed_ohm(rail, leg, horizontal):
         half = BRANCH_W / 2
+        x0, y0, x1, y1 = stack(rail, leg)
         via4 = CUT["via4"] / cut_count("via4", BRANCH_W, BRANCH_W)
         via3 = CUT["via3"] / cut_count("via3", BRANCH_W, BRANCH_W)
-        via2 = CUT["via2"] / cut_count("via2", BRANCH_W, min(BRANCH_W, BUS_H))
+        via2 = CUT["via2"] / cut_count("via2", x1 - x0, y1 - y0)
         return (via4 + 3 * via3 + via2 + segment_ohm("met3", horizontal, BRANCH_W)
                 + 2 * segment_ohm("met4", half, BRANCH_W))
 
@@ -479,12 +489,12 @@ def route_rails(lay, ends, body, wiring):
     def leg_ohm(leg):
         return sum(wiring[leg])
 
-    target = max(fixed_ohm(g[2]) + riser_ohm(g[3], BRANCH_W) + leg_ohm(p[1])
+    target = max(fixed_ohm(p[0], p[1], g[2]) + riser_ohm(g[3], BRANCH_W) + leg_ohm(p[1])
                  for p, g in ((p, geometry(*p)) for p in plan) if p[1] in MSB)
     branches = {}
     for rail, leg, xland, y in plan:
         xe, ye, h, v = geometry(rail, leg, xland, y)
-        spare = target - fixed_ohm(h) - leg_ohm(leg)
+        spare = target - fixed_ohm(rail, leg, h) - leg_ohm(leg)
         width = BRANCH_W
         if spare > 0:
             width = snap(max(BRANCH_MIN, min(BRANCH_W, SHEET["met4"] * (v - BRANCH_W) / spare)))
@@ -498,13 +508,11 @@ def route_rails(lay, ends, body, wiring):
         lay.rect("met4", xe - half, y - half, xe + half, y + half)
         lay.cuts("via3", xe - half, y - half, xe + half, y + half)
         lay.rect("met4", xe - width / 2, y, xe + width / 2, ye)
-        ex0, ey0, ex1, ey1 = ends[(rail, leg)]
-        bus = min(half, abs(ey1 - ey0) / 2)
         lay.rect("met4", xe - half, ye - half, xe + half, ye + half)
         lay.rect("met3", xe - half, ye - half, xe + half, ye + half)
         lay.cuts("via3", xe - half, ye - half, xe + half, ye + half)
-        lay.cuts("via2", xe - half, ye - bus, xe + half, ye + bus)
-        branches[(rail, leg)] = fixed_ohm(h) + riser_ohm(v, width)
+        lay.cuts("via2", *stack(rail, leg))
+        branches[(rail, leg)] = fixed_ohm(rail, leg, h) + riser_ohm(v, width)
 
     # pin pads; the landings of a rail span part of its pad, which is the only shared metal
     shared = {}
