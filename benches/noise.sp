@@ -44,7 +44,7 @@ xd9 b9 h9 l9 vdd 0 farspan_driver
 xd10 b10 h10 l10 vdd 0 farspan_driver
 xd11 b11 h11 l11 vdd 0 farspan_driver
 xdt bt ht lt vdd 0 farspan_driver
-xladder lout n8 n9 n10 vref vrefn vdd 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
+xladder lout n8 n9 n10 vref vrefn 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
 
 xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 rt rt vdd 0 farspan_bias
 xbuffer lout inm vout ibuf vdd 0 farspan_buffer
