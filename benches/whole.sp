@@ -40,14 +40,13 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_t11_h d_t11_16 d_t11_8 d_t11
 
 .control
 * ngspice drops trtol to 1 once XSPICE devices are present, which is several times slower.
-* The looser truncation and relative tolerances and KLU cut the run by 40 %, and move no figure by
-* more than 0.01 LSB against the default tolerances and the sparse solver.
-set xtrtol=15
+* The looser truncation and relative tolerances and KLU more than halve the run time.
+set xtrtol=30
 save v(vout) v(done) i(vdd)
 * DONE is expected at cycle 118; a later DONE leaves the last codes outside the run, and their
 * measures then fail the run
-let tstop = 3u + 2u * 120 + 2u + 16 * 4u
-option klu reltol=2e-3
+let tstop = 3u + 2u * 120 + 2u + 17 * 4u
+option klu reltol=4e-3
 tran 100n $&tstop
 rusage trantime tranpoints traniter
 meas tran t_done when v(done)=$&half_supply rise=1
@@ -56,10 +55,10 @@ let done_cycles = floor((t_done - 3u) / 2u + 0.5)
 * each code holds two cycles from the clock edge after DONE; its level is the mean of the
 * last microsecond but 0.2 us of its hold
 let hold = 4u
-compose codes values 255 256 511 512 1023 1024 1365 2047 2048 2730 4095 256 1365 2048 2730 4095
-let levels = vector(16)
+compose codes values 255 256 511 512 1023 1024 1365 2047 2048 2730 4095 4095 4095 2730 2048 1365 256
+let levels = vector(17)
 let slot = 0
-while slot < 16
+while slot < 17
   let stop = t_done + 2u + slot * hold + hold - 0.2u
   let start = stop - 1u
   meas tran level avg v(vout) from=$&start to=$&stop
@@ -93,9 +92,9 @@ foreach bit 9 10 11
   end
 end
 
-* 0.5 V span after SPAN dropped, line through its codes 256 and 4095
-let lsb_half = (levels[15] - levels[11]) / 3839
-let inl_half = (levels[11,15] - levels[11] - (codes[11,15] - 256) * lsb_half) / lsb_half
+* 0.5 V span after SPAN dropped and one slot to settle, line through its codes 256 and 4095
+let lsb_half = (levels[12] - levels[16]) / 3839
+let inl_half = (levels[12,16] - levels[16] - (codes[12,16] - 256) * lsb_half) / lsb_half
 let inl_0v5_lsb = inl_half[0]
 let slot = 1
 while slot < 5

@@ -3,7 +3,8 @@
 // Sequencer as ngspice sees it through d_cosim. The outputs are split in two because the
 // Icarus shim of d_cosim hangs once a bit below 32 of a wider port changes.
 // Once DONE is high, CODE steps through the measured codes, HOLD_CYCLES each, first on the
-// 1.0 V span, then with SPAN dropped for the 0.5 V codes.
+// 1.0 V span, then with SPAN dropped for the 0.5 V codes. The first slot after the span change
+// is not measured, because the output needs more than one hold to settle from that step.
 module whole_stimulus (
     input  logic [3:0]  inputs,
     output logic [28:0] controls,
@@ -11,7 +12,7 @@ module whole_stimulus (
 );
 
   localparam int HOLD_CYCLES = 2;
-  localparam int CODES = 16;
+  localparam int CODES = 17;
   localparam int FIRST_HALF_SPAN_CODE = 11;
 
   logic clk, rst_n, span, dec;
@@ -19,7 +20,7 @@ module whole_stimulus (
 
   logic [11:0] schedule [CODES] = '{12'd255, 12'd256, 12'd511, 12'd512, 12'd1023, 12'd1024,
                                     12'd1365, 12'd2047, 12'd2048, 12'd2730, 12'd4095,
-                                    12'd256, 12'd1365, 12'd2048, 12'd2730, 12'd4095};
+                                    12'd4095, 12'd4095, 12'd2730, 12'd2048, 12'd1365, 12'd256};
   logic [11:0] code;
   logic        span_drive;
   int          since_done;
