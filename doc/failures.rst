@@ -24,8 +24,51 @@ Trim cells and the kit's mult
    cell came out equal to the unit current. Each multiplied device now carries both ``mult=N`` and
    ``m=N``.
 
+Drawn ladder
+------------
+
+Contacts overhanging the switch gates
+   Magic reported 52 licon.1 and licon.8 errors: the gate bars ended at the outer gate edges, so the
+   0.17 um contacts on 0.15 um gates overhung the poly by 10 nm. The poly bar and its NPC now
+   extend 0.1 um past the outer gates.
+
+Via1 lost on a 0.3 um strip
+   An exact fit of one via1 cut on a 0.3 um strip failed a floating-point comparison in the script,
+   and the strip had no cut. The cut placement now allows a small tolerance.
+
+Via2 and met3 spacing after widening the branches
+   The 5 um branch end pads were larger than the switch bus, and tracks ended 1 um past stubs that
+   had grown to 3.5 um. The via2 cuts are limited to the bus under the pad and each track extends
+   by half a stub.
+
+Branch wiring of 11 ohm with a 2.3 ohm spread on the MSB legs
+   The first full wire count gave up to 11 ohm per leg, from 1.2 um leg tracks and long 2 um met2
+   stubs. The leg tracks are now 2.4 um, the tracks of the series units sit nearest the switches,
+   and the 3.5 um stubs are doubled on met1. A second slip clamped the width of branches with no
+   spare resistance to the minimum (11 to 18 ohm); such branches now keep the full width. The MSB
+   paths now agree within 0.002 ohm.
+
+Reference trunk too high when hot
+   The kit's met4 resistor at l = 15 um gave 0.028 ohm at 27 C and about 0.037 ohm at 125 C against
+   the 0.03 ohm allowed for the trunk. It is now l = 12 um (0.029 ohm at 125 C).
+
+Slow whole run with the extracted ladder
+   With 10 um switch fingers the extracted ladder had 598 transistors and a whole run at tt took
+   19 minutes. The fingers are now 20 um wide, which halves the transistor count.
+
 Buffer and bias
 ---------------
+
+Tian's states at wrong levels
+   ngspice's ``vector(4)`` holds 0, 1, 2 and 3, not zeros, so the gain-1 state of the loop bench
+   first ran with a wrong drive and read a 1.17 MHz crossover instead of 2.5 MHz. The state vector
+   is now cleared before use.
+
+Chord deviation of 0.066 LSB with 10 kohm feedback
+   Lowering Rf and Rg to 10 kohm against the calibration noise loads the output stage more, and its
+   gain then varies more with the code. Longer pfet cascodes changed nothing, longer nfet cascodes
+   made it worse (0.108 LSB) because the sinks lost headroom, and an output branch of 170 uA
+   instead of 145 uA brought it to 0.030 LSB at ff_hot.
 
 Fold nodes too low
    The first cut of the folded cascode put its fold nodes at 0.12 V, which left the first stage at
@@ -112,6 +155,17 @@ Whole-circuit run slow
    ngspice lowers trtol to 1 once any XSPICE device is present. The whole-circuit bench sets
    xtrtol to 7, the value ngspice uses for an analog deck, and one run at tt then takes about
    10 minutes.
+
+Span dropped one cycle early
+   In the first run of the whole bench with the 0.5 V codes, code 4095 of the 1.0 V span read
+   504 mV, because SPAN dropped on the clock edge before the one that registered the first 0.5 V
+   code. SPAN now drops on the same edge.
+
+First 0.5 V code not settled
+   The 0.5 V code right after the span change moved by 18 uV (0.15 LSB of that span) between runs
+   with different truncation tolerances, while every other code agreed to 1 uV. The output falls
+   from 1.0 V to near ground at that edge and was still settling in the measured window. The
+   stimulus now holds one unmeasured slot after the span change.
 
 IBIAS fed backwards in the trim bench
    The trim bench's IBIAS source pulled 10 uA out of the pin, so the bias sat off and the trim
