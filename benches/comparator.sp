@@ -1,6 +1,6 @@
 FarSpanRefDac comparator with the buffer and its low-pass in front
 
-.param ltop=42 lbot=42 step=0
+.param ltop=42 lbot=42 step=0 taz=4u first=5u period=10u decisions=1 hold=1e15
 
 * gear, because the trapezoidal rule can step the latch across its regeneration
 .options method=gear
@@ -17,7 +17,7 @@ xbias ibias vref ibuf icmp vdd vdd vdd vdd vdd 0 farspan_bias
 * ladder stand-in, 5 k thevenin from vref, with the judge step under its lower leg
 xtop vref inp 0 sky130_fd_pr__res_high_po w=1.41 l={ltop}
 xbot inp bot 0 sky130_fd_pr__res_high_po w=1.41 l={lbot}
-vstep bot 0 dc 0 ac 0 pulse(0 {step} 4u 10n 10n 1 2)
+vstep bot 0 dc 0 ac 0 pulse(0 {step} {taz} 10n 10n 1 2)
 
 * buffer at gain 2 with its load
 vgain gain2 0 {vdd}
@@ -25,26 +25,57 @@ xbuf inp vout gain2 ibuf vdd 0 farspan_buffer
 cload vout 0 10p
 rload vout 0 20k
 
-* logic inputs
-vaz azs 0 dc {vdd} pulse({vdd} 0 4u 10n 10n 3.99u 1)
+* logic inputs, auto-zero released at taz, strobes first after it and then every period
+vaz azs 0 dc {vdd} pulse({vdd} 0 {taz} 10n 10n 1 2)
 raz azs az 200
-vstrobe strobes 0 dc 0 pulse(0 {vdd} 7u 10n 10n 0.99u 1)
+vstrobe strobes 0 dc 0 pulse(0 {vdd} {taz+first} 10n 10n 0.99u {period})
 rstrobe strobes strobe 200
 vcalen calens 0 {vdd}
 rcalen calens calen 200
 
-xcmp vout az strobe calen dec icmp vdd 0 farspan_comparator
+xcmp vout az strobe calen dec icmp d1p z1p d1n z1n d2p z2p d2n z2n d3p z3p d3n z3n vdd 0
++ farspan_comparator
 cdec dec 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .csparam supply={vdd}
+.csparam taz={taz} first={first} period={period} decisions={decisions}
 
-* loop-gain injection at the auto-zero probes
-ii1p 0 xcmp.z1p dc 0 ac 0
-ii1n 0 xcmp.z1n dc 0 ac 0
-ii2p 0 xcmp.z2p dc 0 ac 0
-ii2n 0 xcmp.z2n dc 0 ac 0
-ii3p 0 xcmp.z3p dc 0 ac 0
-ii3n 0 xcmp.z3n dc 0 ac 0
+* auto-zero loops broken at the comparator's pins, voltage and current injection
+vz1p d1p z1p dc 0 ac 0
+vz1n d1n z1n dc 0 ac 0
+vz2p d2p z2p dc 0 ac 0
+vz2n d2n z2n dc 0 ac 0
+vz3p d3p z3p dc 0 ac 0
+vz3n d3n z3n dc 0 ac 0
+ii1p 0 z1p dc 0 ac 0
+ii1n 0 z1n dc 0 ac 0
+ii2p 0 z2p dc 0 ac 0
+ii2n 0 z2n dc 0 ac 0
+ii3p 0 z3p dc 0 ac 0
+ii3n 0 z3n dc 0 ac 0
+
+* The judge state's operating point must hold the floating auto-zero nodes at the voltages that
+* the auto-zero phase left, not where leakage would take them. For .noise and .ac each held node
+* is tied through 1 TH to a source set from a transient; the inductor is open over the noise band
+* (resonance below 1 Hz) and the series resistor opens the tie for the transients.
+vh1p h1p 0 0
+vh1n h1n 0 0
+vh2p h2p 0 0
+vh2n h2n 0 0
+vh3p h3p 0 0
+vh3n h3n 0 0
+rh1p h1p k1p {hold}
+rh1n h1n k1n {hold}
+rh2p h2p k2p {hold}
+rh2n h2n k2n {hold}
+rh3p h3p k3p {hold}
+rh3n h3n k3n {hold}
+lh1p k1p xcmp.g1p 1e12
+lh1n k1n xcmp.g1n 1e12
+lh2p k2p xcmp.g2p 1e12
+lh2n k2n xcmp.g2n 1e12
+lh3p k3p xcmp.g3p 1e12
+lh3n k3n xcmp.g3n 1e12
 
 * noiseless probe of the charge held on the input capacitors
 bstore store 0 v = v(xcmp.vf) - v(xcmp.vfd) - v(xcmp.g1p) + v(xcmp.g1n)
@@ -53,25 +84,26 @@ bstore store 0 v = v(xcmp.vf) - v(xcmp.vfd) - v(xcmp.g1p) + v(xcmp.g1n)
 set num_threads=1
 option sparse
 let lsb = 244.14u
-let tsample = 4u
+let kelvin = 273.15
+set delays = ( 5e-6 )
 
 * auto-zero loops, each closed, double injection
 setplot const
 let pmworst = 180
 foreach stage 1 2 3
-  alter @v.xcmp.vz{$stage}p[acmag] = 0.5
-  alter @v.xcmp.vz{$stage}n[acmag] = -0.5
+  alter vz{$stage}p acmag = 0.5
+  alter vz{$stage}n acmag = -0.5
   ac dec 40 1k 10g
-  let tv = -(v(xcmp.d{$stage}p) - v(xcmp.d{$stage}n))/(v(xcmp.z{$stage}p) - v(xcmp.z{$stage}n))
+  let tv = -(v(d{$stage}p) - v(d{$stage}n))/(v(z{$stage}p) - v(z{$stage}n))
   set vplot = $curplot
-  alter @v.xcmp.vz{$stage}p[acmag] = 0
-  alter @v.xcmp.vz{$stage}n[acmag] = 0
+  alter vz{$stage}p acmag = 0
+  alter vz{$stage}n acmag = 0
   alter ii{$stage}p acmag = 0.5
   alter ii{$stage}n acmag = -0.5
   ac dec 40 1k 10g
   alter ii{$stage}p acmag = 0
   alter ii{$stage}n acmag = 0
-  let idrive = i(v.xcmp.vz{$stage}p) - i(v.xcmp.vz{$stage}n)
+  let idrive = i(vz{$stage}p) - i(vz{$stage}n)
   let ti = -idrive/(idrive + 1)
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -89,75 +121,164 @@ foreach stage 1 2 3
 end
 echo "az_pm_deg = $&pmworst"
 
+* held node voltages, from the auto-zero state and from the judge state before the first strobe
+let tjudge = taz + first - 10n
+let tazend = taz - 10n
+tran 10n $&tjudge
+set heldplot = $curplot
+foreach node 1p 1n 2p 2n 3p 3n
+  meas tran az{$node} find v(xcmp.g{$node}) at=$&tazend
+  meas tran judge{$node} find v(xcmp.g{$node}) at=$&tjudge
+end
+
 * noise in the auto-zero state, at the stored input difference
+setplot const
+foreach node 1p 1n 2p 2n 3p 3n
+  let held = {$heldplot}.az{$node}
+  alter vh{$node} dc = $&held
+  alter rh{$node} = 1
+end
 alter vstep acmag = 1
-noise v(store) vstep dec 20 10 1g
+noise v(store) vstep dec 20 10 1g 1
+set aznoiseint = $curplot
 setplot previous
-let saz = onoise_spectrum^2
-set azplot = $curplot
+set aznoise = $curplot
+let sswitch = 0*frequency
+foreach device xa1pn xa1nn xa2pn xa2nn xa3pn xa3nn
+  let sswitch = sswitch + onoise.m.xcmp.{$device}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xa1pp xa1np xa2pp xa2np xa3pp xa3np
+  let sswitch = sswitch + onoise.m.xcmp.{$device}.msky130_fd_pr__pfet_01v8^2
+end
 ac dec 20 10 1g
-let hstore = v(store)
-let hvoutaz = v(vout)
-set acazplot = $curplot
+let hstore = v(store)/v(vout)
+set azac = $curplot
 
 * noise in the judge state, at the latch inputs and at vout
 alter vaz dc = 0
-noise v(xcmp.d3n, xcmp.d3p) vstep dec 20 10 1g 1
-let filterres = onoise_total_r.xcmp.xrf.rbody
-set filterplot = $curplot
+setplot const
+foreach node 1p 1n 2p 2n 3p 3n
+  let held = {$heldplot}.judge{$node}
+  alter vh{$node} dc = $&held
+end
+noise v(d3n, d3p) vstep dec 20 10 1g 1
+set jnoiseint = $curplot
 setplot previous
-let sj = onoise_spectrum^2
-set jplot = $curplot
+set jnoise = $curplot
+let sseries = onoise_r.xcmp.xrf.rbody^2 + onoise_r.xcmp.xrf.rhead^2
+let sseries = sseries + onoise.m.xcmp.xsfn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xcmp.xsfp.msky130_fd_pr__pfet_01v8^2
 noise v(vout) vstep dec 20 10 1g
 setplot previous
-let svout = onoise_spectrum^2
-set voutplot = $curplot
+set voutnoise = $curplot
 ac dec 20 10 1g
-let hlatch = v(xcmp.d3n, xcmp.d3p)/v(vout)
-let gain0 = mag(hlatch[2])
-let hprobe = {$acazplot}.hstore/{$acazplot}.hvoutaz
-
-* input-referred spectra, with the auto-zero and judge samples combined through
-* their correlation over tsample, so that flicker noise cancels below 1/(4 tsample)
-let f = frequency
-let inj = {$jplot}.sj/gain0^2
-let inaz = {$azplot}.saz
-let pathj = {$voutplot}.svout*mag(hlatch)^2/gain0^2
-let pathaz = {$voutplot}.svout*mag(hprobe)^2
-let ownj = inj - pathj
-let ownaz = inaz - pathaz
-let ownj = ownj*(ownj gt 0)
-let ownaz = ownaz*(ownaz gt 0)
-let corr = cos(2*pi*f*tsample)*(f lt 1/(4*tsample))
-let sdec = inj + inaz - 2*sqrt(inj*inaz)*corr
-let sown = ownj + ownaz - 2*sqrt(ownj*ownaz)*corr
-let npts = length(f)
-let total = 0
-let own = 0
-let single = 0
-let k = 1
-while k < npts
-  let df = f[k] - f[k-1]
-  let total = total + 0.5*(sdec[k] + sdec[k-1])*df
-  let own = own + 0.5*(sown[k] + sown[k-1])*df
-  let single = single + 0.5*(pathj[k] + pathj[k-1])*df
-  let k = k + 1
-end
-let decisionnoise = sqrt(total)/1u
-let ownnoise = sqrt(own)/1u
-let voutsample = sqrt(single)/1u
-let filterres = {$filterplot}.filterres/gain0/1u
-echo "filter_res_uv = $&filterres"
-echo "vout_sample_uv = $&voutsample"
-echo "noise_uvrms = $&ownnoise"
-echo "decision_noise_uv = $&decisionnoise"
-echo "note: the noise figures are .noise estimates, the transient runs are noiseless"
+let hlatch = v(d3n, d3p)/v(vout)
+let hfilter = (v(xcmp.vf) - v(xcmp.vfd))/v(vout)
+let hpre = v(d3n, d3p)/(v(xcmp.vf) - v(xcmp.vfd))
+set jac = $curplot
 alter vaz dc = $&supply
+setplot const
+foreach node 1p 1n 2p 2n 3p 3n
+  alter rh{$node} = 1e15
+end
 
-* static error, bisection on the judge step at two calibration levels
-* the sign of the latch input just before the strobe is the decision here
-* because the latch gain ahead makes its own offset negligible
-save vdd vout dec strobe xcmp.d3n xcmp.d3p
+* The spectra are referred to the input. The series path (vout, the input switch and the filter
+* resistor) reaches the judge sample through hj and the held sample through haz, so its two
+* samples add with their complex transfer and the sample spacing. The auto-zero switches act in
+* the auto-zero state only. The preamplifier, bias and dummy side are correlated between the
+* samples with the spacing alone.
+setplot const
+let f = real({$jac}.frequency)
+let npts = length(f)
+let index = vector(npts)
+let gpre = mag({$jac}.hpre[40])
+let hj = {$jac}.hlatch/gpre
+let haz = {$azac}.hstore
+let svout = {$voutnoise}.onoise_spectrum^2
+let sj = {$jnoise}.onoise_spectrum^2/gpre^2
+let saz = {$aznoise}.onoise_spectrum^2
+let hlatchmag = mag({$jac}.hlatch[40])
+let sfilter = 0*f + {$jnoise}.sseries[40]/hlatchmag^2
+let sseries = svout + sfilter
+let sswitch = {$aznoise}.sswitch
+let spj = sj - sseries*mag(hj)^2
+let spaz = saz - sseries*mag(haz)^2 - sswitch
+let spj = spj*(spj gt 0)
+let spaz = spaz*(spaz gt 0)
+
+* trapezoids, with the cross terms averaged over each bin
+let f1 = f[0, npts - 2]
+let f2 = f[1, npts - 1]
+let df = f2 - f1
+let nbins = npts - 1
+define band(s) mean(0.5*(s[0, npts - 2] + s[1, npts - 1])*df)*nbins
+let cross = hj*conj(haz)
+let crossmag = mag(cross)
+let crossph = cph(cross)
+let crossphm = 0.5*(crossph[0, npts - 2] + crossph[1, npts - 1])
+let crossmagm = 0.5*(crossmag[0, npts - 2] + crossmag[1, npts - 1])
+let preampmagm = 0.5*(sqrt(spj[0, npts - 2]*spaz[0, npts - 2]) + sqrt(spj[1, npts - 1]*spaz[1, npts - 1]))
+let seriesm = 0.5*(sseries[0, npts - 2] + sseries[1, npts - 1])
+let svoutm = 0.5*(svout[0, npts - 2] + svout[1, npts - 1])
+let sfilterm = 0.5*(sfilter[0, npts - 2] + sfilter[1, npts - 1])
+
+let voutjudge = sqrt(band(svout*mag(hj)^2))/1u
+let voutaz = sqrt(band(svout*mag(haz)^2))/1u
+let filterjudge = sqrt(band(sfilter*mag(hj)^2))/1u
+let filteraz = sqrt(band(sfilter*mag(haz)^2))/1u
+let switchaz = sqrt(band(sswitch))/1u
+let preampjudge = sqrt(band(spj))/1u
+let preampaz = sqrt(band(spaz))/1u
+echo "vout_judge_uv = $&voutjudge"
+echo "vout_az_uv = $&voutaz"
+echo "filter_judge_uv = $&filterjudge"
+echo "filter_az_uv = $&filteraz"
+echo "az_switch_uv = $&switchaz"
+echo "preamp_judge_uv = $&preampjudge"
+echo "preamp_az_uv = $&preampaz"
+
+* vout density during calibration
+let whiteband = (f ge 100k) and (f le 1meg)
+let voutwhite = sqrt(mean(svout*whiteband)/mean(whiteband))/1n
+let voutflicker = sqrt(svout[40])/1n
+echo "vout_white_nv = $&voutwhite"
+echo "vout_1k_nv = $&voutflicker"
+let filterseries = sqrt(sfilter[40])/1n
+echo "filter_series_nv = $&filterseries"
+
+* each decision, from its sample spacing
+let decisionworst = 0
+let ownworst = 0
+let decision = 1
+foreach spacing $delays
+  let w1 = 2*pi*f1*$spacing
+  let w2 = 2*pi*f2*$spacing
+  let wdiff = w2 - w1
+  let seriescos = (sin(w2 + crossphm) - sin(w1 + crossphm))/wdiff
+  let plaincos = (sin(w2) - sin(w1))/wdiff
+  let seriescross = mean(2*crossmagm*seriescos*df)*nbins
+  let voutcross = mean(2*crossmagm*seriescos*svoutm*df)*nbins
+  let filtercross = mean(2*crossmagm*seriescos*sfilterm*df)*nbins
+  let preampcross = mean(2*preampmagm*plaincos*df)*nbins
+  let voutpair = sqrt(abs(band(svout*mag(hj)^2) + band(svout*mag(haz)^2) - voutcross))/1u
+  let filterpair = sqrt(abs(band(sfilter*mag(hj)^2) + band(sfilter*mag(haz)^2) - filtercross))/1u
+  let preamppair = sqrt(abs(band(spj) + band(spaz) - preampcross))/1u
+  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2)
+  let total = sqrt(voutpair^2 + own^2)
+  echo "decision$&decision: spacing $spacing s, vout pair $&voutpair uV, filter pair $&filterpair uV, preamplifier pair $&preamppair uV, own $&own uV, total $&total uV"
+  if total > decisionworst
+    let decisionworst = total
+    let ownworst = own
+  end
+  let decision = decision + 1
+end
+echo "noise_uvrms = $&ownworst"
+echo "decision_noise_uv = $&decisionworst"
+echo "note: the noise figures are .noise estimates, the transient runs are noiseless"
+
+* static error at two calibration levels, from the latch input just before each strobe
+* the latch gain ahead makes its own offset negligible, so the zero of the latch input is the
+* threshold; two steps bracket it and a secant step refines it
+save vout d3n d3p dec strobe
 setplot const
 let worst = 0
 foreach level 1 2
@@ -168,38 +289,66 @@ foreach level 1 2
     alterparam ltop = 42
     alterparam lbot = 42
   end
-  setplot const
-  let low = -lsb
-  let high = lsb
-  let dlow = -2*lsb
-  let dhigh = 2*lsb
-  let pass = 0
-  while pass < 8
-    let middle = (low + high)/2
-    alterparam step = $&middle
-    reset
-    tran 10n 7u
-    let judged = v(xcmp.d3n) - v(xcmp.d3p)
-    meas tran decided find judged at=6.99u
-    meas tran before find v(vout) at=3.99u
-    meas tran after find v(vout) at=6.99u
-    let moved = after - before
-    set decidedtext = "$&decided"
-    set movedtext = "$&moved"
-    setplot const
-    if $decidedtext > 0
-      let high = middle
-      let dhigh = $movedtext
+  let trial = 0
+  let s0 = 0
+  let s1 = 0.1*lsb
+  let moved0 = vector(decisions + 1)
+  let moved1 = vector(decisions + 1)
+  let judged0 = vector(decisions + 1)
+  let judged1 = vector(decisions + 1)
+  while trial < 3
+    if trial = 0
+      let stepnow = s0
     else
-      let low = middle
-      let dlow = $movedtext
+      let stepnow = s1
     end
-    let pass = pass + 1
+    alterparam step = $&stepnow
+    reset
+    let tstop = taz + first + (decisions - 1)*period
+    tran 10n $&tstop
+    set tranplot = $curplot
+    meas tran before find v(vout) at=$&taz
+    setplot const
+    let d = 0
+    while d < decisions
+      let tjudge = taz + first + d*period - 10n
+      setplot $tranplot
+      let judgedwave = v(d3n) - v(d3p)
+      meas tran judgednow find judgedwave at=$&tjudge
+      meas tran afternow find v(vout) at=$&tjudge
+      let movednow = afternow - before
+      setplot const
+      if trial = 0
+        let judged0[d] = {$tranplot}.judgednow
+        let moved0[d] = {$tranplot}.movednow
+      else
+        let judged1[d] = {$tranplot}.judgednow
+        let moved1[d] = {$tranplot}.movednow
+      end
+      let d = d + 1
+    end
+    if trial = 0
+      let s1 = s0 - 0.1*lsb*(2*(judged0[0] gt 0) - 1)
+    end
+    if trial = 1
+      let slope = (judged1[0] - judged0[0])/(s1 - s0)
+      let next = s1 - judged1[0]/slope
+      let s0 = s1
+      let judged0 = judged1
+      let moved0 = moved1
+      let s1 = next
+    end
+    let trial = trial + 1
   end
-  let offset = (dlow + dhigh)/2/lsb
-  echo "offset_level$level = $&offset"
-  if abs(offset) > abs(worst)
-    let worst = offset
+  let d = 0
+  while d < decisions
+    let threshold = moved1[d] - judged1[d]*(moved1[d] - moved0[d])/(judged1[d] - judged0[d])
+    let offset = threshold/lsb
+    echo "offset_level{$level}_decision$&d = $&offset"
+    if abs(offset) > abs(worst)
+      let worst = offset
+    end
+    let d = d + 1
   end
 end
 echo "offset_lsb = $&worst"
@@ -210,7 +359,8 @@ alterparam ltop = 42
 alterparam lbot = 42
 alterparam step = 61e-6
 reset
-tran 1n 8.3u 0 0.5n
+let tstop = taz + first + 1.3u
+tran 1n $&tstop 0 0.5n
 let start = supply/10
 let half = supply/2
 meas tran decision trig v(strobe) val=$&start rise=1 targ v(dec) val=$&half rise=1

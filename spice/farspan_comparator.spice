@@ -1,4 +1,5 @@
-.subckt farspan_comparator VIN AZ STROBE CALEN DEC ICMP VDD VSS
+.subckt farspan_comparator VIN AZ STROBE CALEN DEC ICMP
++ D1P Z1P D1N Z1N D2P Z2P D2N Z2N D3P Z3P D3N Z3N VDD VSS
 
 * control inverters
 xcalb calb CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,63 +40,57 @@ cwvfd vfd VSS 20f $ wire estimate
 
 * first stage
 xt1 s1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ua, so that the loads can be low
-xm1p d1p g1p s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/id about 18 at 25 ua, area against flicker noise
-xm1n d1n g1n s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xr1p VDD d1p VSS sky130_fd_pr__res_high_po w=0.69 l=51 $ 24 k, 0.6 v drop; with the input caps it sets the common-mode settling of auto-zero, 0.7 us
-xr1n VDD d1n VSS sky130_fd_pr__res_high_po w=0.69 l=51
-vz1p d1p z1p dc 0 $ zero-volt probe, opened by the loop-gain testbench
-vz1n d1n z1n dc 0
-xa1pn g1p az z1p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1pp g1p azb z1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1nn g1n az z1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1np g1n azb z1n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2p d1n g2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 $ 5 pf, its kt/c divided by the first gain
-xc2n d1p g2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
-xc1x d1p d1n sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=10 mult=10 $ 13.5 pf, pole near 240 khz bounds the noise band
-cwd1p d1p VSS 10f $ wire estimate
-cwd1n d1n VSS 10f $ wire estimate
+xm1p D1P g1p s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ gm/id about 18 at 25 ua, area against flicker noise
+xm1n D1N g1n s1 VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xr1p VDD D1P VSS sky130_fd_pr__res_high_po w=0.69 l=51 $ 24 k, 0.6 v drop; with the input caps it sets the common-mode settling of auto-zero, 0.7 us
+xr1n VDD D1N VSS sky130_fd_pr__res_high_po w=0.69 l=51
+xa1pn g1p az Z1P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1pp g1p azb Z1P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1nn g1n az Z1N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1np g1n azb Z1N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2p D1N g2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 $ 5 pf, its kt/c divided by the first gain
+xc2n D1P g2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
+xc1x D1P D1N sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=10 mult=10 $ 13.5 pf, pole near 240 khz bounds the noise band
+cwd1p D1P VSS 10f $ wire estimate
+cwd1n D1N VSS 10f $ wire estimate
 
 * second stage
 xt2 s2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua
-xm2p d2p g2p s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2n d2n g2n s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xr2p VDD d2p VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
-xr2n VDD d2n VSS sky130_fd_pr__res_high_po w=0.69 l=637
-vz2p d2p z2p dc 0
-vz2n d2n z2n dc 0
-xa2pn g2p az z2p VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low on-resistance keeps the loop's second pole out for 60 deg at ss_cold
-xa2pp g2p azb z2p VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xa2nn g2n az z2n VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa2np g2n azb z2n VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xc3p d2n g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
-xc3n d2p g3n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2x d2p d2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ pole near 500 khz
-cwd2p d2p VSS 5f $ wire estimate
-cwd2n d2n VSS 5f $ wire estimate
+xm2p D2P g2p s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2n D2N g2n s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xr2p VDD D2P VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
+xr2n VDD D2N VSS sky130_fd_pr__res_high_po w=0.69 l=637
+xa2pn g2p az Z2P VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low on-resistance keeps the loop's second pole out for 60 deg at ss_cold
+xa2pp g2p azb Z2P VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xa2nn g2n az Z2N VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa2np g2n azb Z2N VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc3p D2N g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
+xc3n D2P g3n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2x D2P D2N sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ pole near 500 khz
+cwd2p D2P VSS 5f $ wire estimate
+cwd2n D2N VSS 5f $ wire estimate
 cwg2p g2p VSS 5f $ wire estimate
 cwg2n g2n VSS 5f $ wire estimate
 
 * third stage
 xt3 s3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua
-xm3p d3p g3p s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm3n d3n g3n s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xr3p VDD d3p VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
-xr3n VDD d3n VSS sky130_fd_pr__res_high_po w=0.69 l=637
-vz3p d3p z3p dc 0
-vz3n d3n z3n dc 0
-xa3pn g3p az z3p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa3pp g3p azb z3p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa3nn g3n az z3n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa3np g3n azb z3n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwd3p d3p VSS 5f $ wire estimate
-cwd3n d3n VSS 5f $ wire estimate
+xm3p D3P g3p s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3n D3N g3n s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xr3p VDD D3P VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
+xr3n VDD D3N VSS sky130_fd_pr__res_high_po w=0.69 l=637
+xa3pn g3p az Z3P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3pp g3p azb Z3P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3nn g3n az Z3N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3np g3n azb Z3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwd3p D3P VSS 5f $ wire estimate
+cwd3n D3N VSS 5f $ wire estimate
 cwg3p g3p VSS 5f $ wire estimate
 cwg3n g3n VSS 5f $ wire estimate
 
 * strongarm latch, rises on d3n when the filtered input rose
 xlt tail stb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl1 x1 d3n tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset kept near 5 mv for the gain ahead
-xl2 x2 d3p tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1 x1 D3N tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset kept near 5 mv for the gain ahead
+xl2 x2 D3P tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl3 outa outb x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl4 outb outa x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl5 outa outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

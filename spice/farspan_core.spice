@@ -31,7 +31,9 @@ xtrim11 LOUT ITR11 T11_1 T11_2 T11_4 T11_8 T11_16 T11_H VDD VSS farspan_trim
 
 * output buffer and comparator
 xbuffer LOUT VOUT GAIN2 IBUF VDD VSS farspan_buffer
-xcomparator VOUT AZ STROBE CALEN DEC ICMP VDD VSS farspan_comparator
+* each auto-zero loop closes here, between the stage output and its switch
+xcomparator VOUT AZ STROBE CALEN DEC ICMP CD1P CD1P CD1N CD1N CD2P CD2P CD2N CD2N CD3P CD3P
++ CD3N CD3N VDD VSS farspan_comparator
 
 * clock receiver
 xclkn1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
