@@ -100,6 +100,24 @@ Latch decisions lost in the time step
    (wires and the next gates), and the comparator and whole-circuit benches integrate with gear,
    which decides the same case cleanly in 5 ns.
 
+Judge-state noise taken at a leakage-set operating point
+   Each ``.noise`` analysis computes its own operating point, so in the judge state the floating
+   auto-zero nodes sat where switch leakage put them, not at the voltages that auto-zero leaves.
+   At ff_hot this moved the later stages off their bias, lowered the gain that refers the noise to
+   the input, and gave 113 uV. The bench now ties each held node through a 1 TH inductor to the
+   voltage that a transient with AZ asserted and then released leaves on it, which holds the
+   operating point and is open over the noise band. The same path read 53.8 uV at ff_hot.
+
+Static error equal to the bisection step
+   Eight bisection steps over 2 LSB gave a static error of -0.0073 LSB, which was the step itself.
+   The bench now reads the latch input just before the strobe at two steps of the input and
+   refines the zero by a secant step, which resolves the threshold to well below 0.001 LSB.
+
+Probe sources inside the comparator
+   Six 0 V sources in farspan_comparator opened the auto-zero loops for the loop-gain bench, which
+   LVS refuses. Each stage output and the far end of its auto-zero switch are now pins of the cell,
+   tied together in farspan_core, and the comparator bench inserts its probe between them.
+
 Integration
 -----------
 
