@@ -1,6 +1,7 @@
 FarSpanRefDac comparator with the buffer and its low-pass in front
 
-.param ltop=42 lbot=42 step=0 taz=4u first=5u period=10u decisions=1 hold=1e15
+.param ltop=42 lbot=42 step=0 jump=0 tfast=4u taz=10u first=9u period=10u decisions=5 blanking=1u
+.param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)} hold=1e15
 
 * gear, because the trapezoidal rule can step the latch across its regeneration
 .options method=gear
@@ -14,10 +15,16 @@ ribias ibias 0 10meg
 cibias ibias 0 1p
 xbias ibias vref ibuf icmp vdd vdd vdd vdd vdd 0 farspan_bias
 
-* ladder stand-in, 5 k thevenin from vref, with the judge step under its lower leg
+* Ladder stand-in, 5 k thevenin from vref. The source under its lower leg sets the previous bit's
+* judge level (jump below the auto-zero level) until the fast phase starts, then the judge levels of
+* the five decisions (p1 to p5, at vout) shifted by step.
 xtop vref inp 0 sky130_fd_pr__res_high_po w=1.41 l={ltop}
 xbot inp bot 0 sky130_fd_pr__res_high_po w=1.41 l={lbot}
-vstep bot 0 dc 0 ac 0 pulse(0 {step} {taz} 10n 10n 1 2)
+vstep bot 0 dc 0 ac 0 pwl(0 {-jump*kb} 10n 0 {taz} 0 {taz+10n} {(step+p1)*kb}
++ {taz+period} {(step+p1)*kb} {taz+period+10n} {(step+p2)*kb}
++ {taz+2*period} {(step+p2)*kb} {taz+2*period+10n} {(step+p3)*kb}
++ {taz+3*period} {(step+p3)*kb} {taz+3*period+10n} {(step+p4)*kb}
++ {taz+4*period} {(step+p4)*kb} {taz+4*period+10n} {(step+p5)*kb})
 
 * buffer at gain 2 with its load
 vgain gain2 0 {vdd}
@@ -25,20 +32,25 @@ xbuf inp vout gain2 ibuf vdd 0 farspan_buffer
 cload vout 0 10p
 rload vout 0 20k
 
-* logic inputs, auto-zero released at taz, strobes first after it and then every period
+* Logic inputs: fast settling, then auto-zero released at taz. Each decision starts with the input
+* blanked and ends with a strobe.
+vfast fasts 0 dc 0 pwl(0 {vdd} {tfast} {vdd} {tfast+10n} 0)
+rfast fasts fast 200
 vaz azs 0 dc {vdd} pulse({vdd} 0 {taz} 10n 10n 1 2)
 raz azs az 200
+vblank blanks 0 dc 0 pulse(0 {vdd} {taz} 10n 10n {blanking-10n} {period})
+rblank blanks blank 200
 vstrobe strobes 0 dc 0 pulse(0 {vdd} {taz+first} 10n 10n 0.99u {period})
 rstrobe strobes strobe 200
 vcalen calens 0 {vdd}
 rcalen calens calen 200
 
-xcmp vout az strobe calen dec icmp d1p z1p d1n z1n d2p z2p d2n z2n d3p z3p d3n z3n vdd 0
+xcmp vout az fast blank strobe calen dec icmp d1p z1p d1n z1n d2p z2p d2n z2n d3p z3p d3n z3n vdd 0
 + farspan_comparator
 cdec dec 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .csparam supply={vdd}
-.csparam taz={taz} first={first} period={period} decisions={decisions}
+.csparam taz={taz} first={first} period={period} decisions={decisions} tfast={tfast}
 
 * auto-zero loops broken at the comparator's pins, voltage and current injection
 vz1p d1p z1p dc 0 ac 0
@@ -85,7 +97,7 @@ set num_threads=1
 option sparse
 let lsb = 244.14u
 let kelvin = 273.15
-set delays = ( 5e-6 )
+set delays = ( 9e-6 19e-6 29e-6 39e-6 49e-6 )
 
 * auto-zero loops, each closed, double injection
 setplot const
@@ -124,7 +136,8 @@ echo "az_pm_deg = $&pmworst"
 * held node voltages, from the auto-zero state and from the judge state before the first strobe
 let tjudge = taz + first - 10n
 let tazend = taz - 10n
-tran 10n $&tjudge
+let theld = tjudge + 100n
+tran 10n $&theld
 set heldplot = $curplot
 foreach node 1p 1n 2p 2n 3p 3n
   meas tran az{$node} find v(xcmp.g{$node}) at=$&tazend
@@ -152,7 +165,16 @@ foreach device xa1pp xa1np xa2pp xa2np xa3pp xa3np
 end
 ac dec 20 10 1g
 let hstore = v(store)/v(vout)
+let hstoremag = mag(hstore)
+meas ac fstore when hstoremag=0.7071 fall=1
 set azac = $curplot
+
+* noise left over from the fast phase, which the slow phase lets decay with the auto-zero tau
+alter vfast dc = $&supply
+noise v(store) vstep dec 20 10 1g
+set fastint = $curplot
+setplot previous
+alter vfast dc = 0
 
 * noise in the judge state, at the latch inputs and at vout
 alter vaz dc = 0
@@ -165,8 +187,8 @@ noise v(d3n, d3p) vstep dec 20 10 1g 1
 set jnoiseint = $curplot
 setplot previous
 set jnoise = $curplot
-let sseries = onoise_r.xcmp.xrf.rbody^2 + onoise_r.xcmp.xrf.rhead^2
-let sseries = sseries + onoise.m.xcmp.xsfn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xcmp.xsfp.msky130_fd_pr__pfet_01v8^2
+let sseries = onoise_r.xcmp.xrf.rbody^2 + onoise_r.xcmp.xrf.rhead^2 + onoise_r.xcmp.xrfd.rbody^2 + onoise_r.xcmp.xrfd.rhead^2
+let sseries = sseries + onoise.m.xcmp.xsfn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xcmp.xsfp.msky130_fd_pr__pfet_01v8^2 + onoise.m.xcmp.xsfd.msky130_fd_pr__nfet_01v8^2
 noise v(vout) vstep dec 20 10 1g
 setplot previous
 set voutnoise = $curplot
@@ -175,14 +197,20 @@ let hlatch = v(d3n, d3p)/v(vout)
 let hfilter = (v(xcmp.vf) - v(xcmp.vfd))/v(vout)
 let hpre = v(d3n, d3p)/(v(xcmp.vf) - v(xcmp.vfd))
 set jac = $curplot
+op
+foreach node 1p 1n 2p 2n 3p 3n
+  let opheld = v(xcmp.g{$node})
+  let azheld = {$heldplot}.az{$node}
+  echo "held g{$node}: $&opheld V at the operating point, $&azheld V at the end of auto-zero"
+end
 alter vaz dc = $&supply
 setplot const
 foreach node 1p 1n 2p 2n 3p 3n
   alter rh{$node} = 1e15
 end
 
-* The spectra are referred to the input. The series path (vout, the input switch and the filter
-* resistor) reaches the judge sample through hj and the held sample through haz, so its two
+* The spectra are referred to the input. The series path (vout, the input switches and the filter
+* resistors of both sides) reaches the judge sample through hj and the held sample through haz, so its two
 * samples add with their complex transfer and the sample spacing. The auto-zero switches act in
 * the auto-zero state only. The preamplifier, bias and dummy side are correlated between the
 * samples with the spacing alone.
@@ -235,6 +263,11 @@ echo "filter_az_uv = $&filteraz"
 echo "az_switch_uv = $&switchaz"
 echo "preamp_judge_uv = $&preampjudge"
 echo "preamp_az_uv = $&preampaz"
+let tauaz = 1/(2*pi*{$azac}.fstore)
+let fastmemory = {$fastint}.onoise_total*exp(-(taz - tfast)/tauaz)/1u
+let tauazus = tauaz/1u
+echo "tau_az_us = $&tauazus"
+echo "fast_memory_uv = $&fastmemory"
 
 * vout density during calibration
 let whiteband = (f ge 100k) and (f le 1meg)
@@ -262,7 +295,7 @@ foreach spacing $delays
   let voutpair = sqrt(abs(band(svout*mag(hj)^2) + band(svout*mag(haz)^2) - voutcross))/1u
   let filterpair = sqrt(abs(band(sfilter*mag(hj)^2) + band(sfilter*mag(haz)^2) - filtercross))/1u
   let preamppair = sqrt(abs(band(spj) + band(spaz) - preampcross))/1u
-  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2)
+  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2 + fastmemory^2)
   let total = sqrt(voutpair^2 + own^2)
   echo "decision$&decision: spacing $spacing s, vout pair $&voutpair uV, filter pair $&filterpair uV, preamplifier pair $&preamppair uV, own $&own uV, total $&total uV"
   if total > decisionworst
@@ -275,19 +308,51 @@ echo "noise_uvrms = $&ownworst"
 echo "decision_noise_uv = $&decisionworst"
 echo "note: the noise figures are .noise estimates, the transient runs are noiseless"
 
-* static error at two calibration levels, from the latch input just before each strobe
-* the latch gain ahead makes its own offset negligible, so the zero of the latch input is the
-* threshold; two steps bracket it and a secant step refines it
-save vout d3n d3p dec strobe
+* Static error at the four auto-zero levels of the calibration (vout 62.5, 125, 250 and 500 mV),
+* each entered from the previous bit's judge level, with the input held at each decision; then the
+* lag of decision 5 after trial steps of 4, 2, 1 and 0.5 LSB in one direction. The latch gain
+* ahead makes its own offset negligible, so the zero of the latch input is the threshold; two
+* steps bracket it and a secant step refines it.
+save vout d3n d3p dec strobe xcmp.vf
 setplot const
 let worst = 0
-foreach level 1 2
-  if $level = 1
-    alterparam ltop = 346
-    alterparam lbot = 22
-  else
+let levels = 5
+let level = 0
+while level < levels
+  setplot const
+  alterparam p1 = 0
+  alterparam p2 = 0
+  alterparam p3 = 0
+  alterparam p4 = 0
+  alterparam p5 = 0
+  if level = 0
+    alterparam ltop = 336
+    alterparam lbot = 22.4
+    alterparam jump = 0
+  end
+  if level = 1
+    alterparam ltop = 168
+    alterparam lbot = 24
+    alterparam jump = 62.5m
+  end
+  if level = 2
+    alterparam ltop = 84
+    alterparam lbot = 28
+    alterparam jump = 125m
+  end
+  if level = 3
     alterparam ltop = 42
     alterparam lbot = 42
+    alterparam jump = 250m
+  end
+  if level = 4
+    alterparam ltop = 42
+    alterparam lbot = 42
+    alterparam jump = 250m
+    alterparam p1 = -1.8311m
+    alterparam p2 = -0.8545m
+    alterparam p3 = -0.3662m
+    alterparam p4 = -0.1221m
   end
   let trial = 0
   let s0 = 0
@@ -296,6 +361,7 @@ foreach level 1 2
   let moved1 = vector(decisions + 1)
   let judged0 = vector(decisions + 1)
   let judged1 = vector(decisions + 1)
+  let probe = decisions - 1
   while trial < 3
     if trial = 0
       let stepnow = s0
@@ -307,7 +373,10 @@ foreach level 1 2
     let tstop = taz + first + (decisions - 1)*period
     tran 10n $&tstop
     set tranplot = $curplot
-    meas tran before find v(vout) at=$&taz
+    let tsettled = taz - 10n
+    let residual = v(xcmp.vf) - v(xcmp.vfd) - v(vout)
+    meas tran settled find residual at=$&tsettled
+    meas tran before find v(vout) at=$&tsettled
     setplot const
     let d = 0
     while d < decisions
@@ -328,11 +397,13 @@ foreach level 1 2
       let d = d + 1
     end
     if trial = 0
-      let s1 = s0 - 0.1*lsb*(2*(judged0[0] gt 0) - 1)
+      let settledlsb = {$tranplot}.settled/lsb
+      echo "settled_level$&level = $&settledlsb"
+      let s1 = s0 - 0.1*lsb*(2*(judged0[probe] gt 0) - 1)
     end
     if trial = 1
-      let slope = (judged1[0] - judged0[0])/(s1 - s0)
-      let next = s1 - judged1[0]/slope
+      let slope = (judged1[probe] - judged0[probe])/(s1 - s0)
+      let next = s1 - judged1[probe]/slope
       let s0 = s1
       let judged0 = judged1
       let moved0 = moved1
@@ -341,15 +412,19 @@ foreach level 1 2
     let trial = trial + 1
   end
   let d = 0
+  if level = 4
+    let d = probe
+  end
   while d < decisions
     let threshold = moved1[d] - judged1[d]*(moved1[d] - moved0[d])/(judged1[d] - judged0[d])
     let offset = threshold/lsb
-    echo "offset_level{$level}_decision$&d = $&offset"
+    echo "offset_level{$&level}_decision$&d = $&offset"
     if abs(offset) > abs(worst)
       let worst = offset
     end
     let d = d + 1
   end
+  let level = level + 1
 end
 echo "offset_lsb = $&worst"
 
@@ -357,6 +432,11 @@ echo "offset_lsb = $&worst"
 * the latch regenerates within a nanosecond, so the time step is capped
 alterparam ltop = 42
 alterparam lbot = 42
+alterparam jump = 0
+alterparam p1 = 0
+alterparam p2 = 0
+alterparam p3 = 0
+alterparam p4 = 0
 alterparam step = 61e-6
 reset
 let tstop = taz + first + 1.3u

@@ -5,11 +5,11 @@
 // CODE steps through the measured codes on a fixed schedule counted from reset release.
 module whole_stimulus (
     input  logic [3:0]  inputs,
-    output logic [28:0] controls,
+    output logic [30:0] controls,
     output logic [12:0] ladder
 );
 
-  localparam int FIRST_CODE_CYCLE = 120;
+  localparam int FIRST_CODE_CYCLE = 124;
   localparam int HOLD_CYCLES = 3;
   localparam int CODES = 11;
 
@@ -35,13 +35,13 @@ module whole_stimulus (
   end
 
   logic [11:0] legs;
-  logic term, az, strobe, gain2, calen, done;
+  logic term, az, fast, blank, strobe, gain2, calen, done;
   logic [5:0] trim8, trim9, trim10, trim11;
 
   farspan_sequencer sequencer (
       .clk, .rst_n, .span, .dec, .code, .legs, .term,
       .trim8, .trim9, .trim10, .trim11,
-      .az, .strobe, .gain2, .calen, .done
+      .az, .fast, .blank, .strobe, .gain2, .calen, .done
   );
 
   // trim codes for the log, two's complement steps of 0.5 LSB
@@ -50,7 +50,7 @@ module whole_stimulus (
       $display("trim_bit%0d_steps = %0d", i + 8, $signed({~sequencer.search[i][4], sequencer.search[i][3:0]}));
   end
 
-  assign controls = {done, calen, gain2, strobe, az, trim11, trim10, trim9, trim8};
+  assign controls = {done, calen, gain2, strobe, az, fast, blank, trim11, trim10, trim9, trim8};
   assign ladder = {term, legs};
 
 endmodule

@@ -118,6 +118,35 @@ Probe sources inside the comparator
    LVS refuses. Each stage output and the far end of its auto-zero switch are now pins of the cell,
    tied together in farspan_core, and the comparator bench inserts its probe between them.
 
+pfet input pair without headroom, again
+   The held auto-zero design first used a pfet_01v8 pair of 1000 um2 per device on diode and
+   cross-coupled nfet loads. Its source-gate voltage of about 1.06 V left the 100 uA tail in triode
+   at tt (92 mV across it) and at ss_cold (2 mV). The pair is now pfet_01v8_lvt, which leaves
+   about 0.2 V across the tail at ss_cold and 1.62 V.
+
+Load noise of the first stage
+   With diode and cross-coupled loads of moderate inversion (W/L 6.5 at 12.5 uA) the loads gave
+   more thermal noise than the input pair, and with 104 um2 each their flicker noise dominated: the
+   preamplifier alone was 14 uV in the judge state at tt. The loads are now long nfet_01v8_lvt
+   devices (W/L 0.125 a unit, 26 and 24 units), which keeps the difference gain at 31 and the
+   common-mode conductance high, and the stage runs at 100 uA. The preamplifier fell to 5.4 uV in
+   the judge state.
+
+Bias noise stored as a differential error
+   With the dummy filter node tied to VSS through a switch, the common-mode current that tail and
+   bias noise drive into the input capacitors drops across the filter resistor on the main side
+   only, and the auto-zero state stored it: 17.5 uV at tt, mostly flicker of the bias mirrors. The
+   dummy side is again a full copy of the input network from VSS (switch, resistor, bypass and
+   capacitors), which also cancels the common-mode settling current of a VOUT step. The stored
+   preamplifier noise fell to 7.7 uV, at the cost of the dummy resistor's kT/C (filter pair 4.3 to
+   6.1 uV).
+
+Fast phase limited by the buffer's ringing
+   With 0.5 kohm in series with the bypass switch, a 250 mV step between bits made the buffer ring
+   for about 3 us, and the filter node still lagged VOUT by 61 uV at the end of the fast phase. The
+   slow phase only removes a factor of e^2, so the first decision of bit 11 was 0.039 LSB off.
+   The bypass is now the transmission gate alone, which left 0.001 LSB.
+
 Integration
 -----------
 

@@ -13,22 +13,24 @@ module farspan_sequencer (
     output logic [5:0]  trim10,
     output logic [5:0]  trim11,
     output logic        az,
+    output logic        fast,
+    output logic        blank,
     output logic        strobe,
     output logic        gain2,
     output logic        calen,
     output logic        done
 );
 
-  localparam int SETTLE_CYCLES = 4;
-  localparam int AUTOZERO_CYCLES = 2;
-  // the ladder's step into the judge level disturbs the preamplifier, which needs 5 us to recover
-  localparam int JUDGE_CYCLES = 3;
+  // at ss_cold the buffer slews into the input network for about 1.5 us of the fast phase
+  localparam int FAST_CYCLES = 2;
+  localparam int SETTLE_CYCLES = 3;
+  localparam int DECISION_CYCLES = 5;
 
   typedef enum logic [2:0] {
     IDLE,
     START,
+    FAST,
     SETTLE,
-    AUTOZERO,
     JUDGE,
     FINISHED
   } state_t;
@@ -36,16 +38,18 @@ module farspan_sequencer (
   state_t      state;
   logic [1:0]  bit_index;
   logic [2:0]  trial;
-  logic [1:0]  count;
+  logic [2:0]  count;
   logic [4:0]  search [4];
   logic [11:0] code_reg;
+  logic        judge_first;
   logic        judge_last;
+  logic        blank_half;
   logic        strobe_half;
 
   // sequence
   logic phase_end;
-  assign phase_end = count == ((state == SETTLE) ? 2'(SETTLE_CYCLES - 1) :
-                               (state == AUTOZERO) ? 2'(AUTOZERO_CYCLES - 1) : 2'(JUDGE_CYCLES - 1));
+  assign phase_end = count == ((state == FAST) ? 3'(FAST_CYCLES - 1) :
+                               (state == SETTLE) ? 3'(SETTLE_CYCLES - 1) : 3'(DECISION_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,17 +60,18 @@ module farspan_sequencer (
       for (int i = 0; i < 4; i++) search[i] <= 5'b10000;
       code_reg  <= '0;
     end else begin
-      count <= (state == SETTLE || state == AUTOZERO || state == JUDGE) && !phase_end ? count + 1'b1 : 2'd0;
+      count <= (state == FAST || state == SETTLE || state == JUDGE) && !phase_end ? count + 1'b1 : 3'd0;
 
       case (state)
         IDLE: state <= START;
 
-        START: state <= SETTLE;
+        START: state <= FAST;
 
-        SETTLE: if (phase_end) state <= AUTOZERO;
+        FAST: if (phase_end) state <= SETTLE;
 
-        AUTOZERO: if (phase_end) state <= JUDGE;
+        SETTLE: if (phase_end) state <= JUDGE;
 
+        // the auto-zero level is held over the five decisions of a bit
         JUDGE:
           if (phase_end) begin
             // keep the trial bit unless the judge output rose above the auto-zero level
@@ -74,11 +79,10 @@ module farspan_sequencer (
             if (trial != 0) begin
               search[bit_index][trial - 1] <= 1'b1;
               trial <= trial - 1'b1;
-              state <= AUTOZERO;
             end else if (bit_index != 2'd3) begin
               bit_index <= bit_index + 1'b1;
               trial <= 3'd4;
-              state <= SETTLE;
+              state <= FAST;
             end else begin
               state <= FINISHED;
             end
@@ -91,49 +95,67 @@ module farspan_sequencer (
     end
   end
 
+  assign judge_first = (state == JUDGE) && (count == 3'd0);
   assign judge_last = (state == JUDGE) && phase_end;
 
-  // strobe in the second half of the last judge cycle
+  // input blanked in the first half of each decision, strobe in the second half of its last cycle
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe_half <= 1'b0;
-    else strobe_half <= judge_last;
+    if (!rst_n) begin
+      blank_half  <= 1'b0;
+      strobe_half <= 1'b0;
+    end else begin
+      blank_half  <= judge_first;
+      strobe_half <= judge_last;
+    end
   end
 
+  assign blank = judge_first & ~blank_half;
   assign strobe = strobe_half & judge_last;
 
   // ladder legs
   logic        calibrating;
   logic        reference_phase;
+  logic        reference_code;
   logic [3:0]  calibrated_bit;
   logic [11:0] lower_bits;
 
-  assign calibrating = (state == START) || (state == SETTLE) || (state == AUTOZERO) || (state == JUDGE);
-  assign reference_phase = (state == SETTLE) || (state == AUTOZERO);
+  assign calibrating = (state == START) || (state == FAST) || (state == SETTLE) || (state == JUDGE);
+  assign reference_phase = (state == FAST) || (state == SETTLE);
+  // the reset state already sets the first auto-zero code, so that the buffer starts near it
+  assign reference_code = reference_phase || (state == IDLE) || (state == START);
   assign calibrated_bit = 4'd8 + 4'(bit_index);
   assign lower_bits = (12'd1 << calibrated_bit) - 12'd1;
 
   assign legs = (state == FINISHED) ? code_reg :
-                reference_phase ? lower_bits :
+                reference_code ? lower_bits :
                 (state == JUDGE) ? 12'd1 << calibrated_bit : 12'd0;
-  assign term = reference_phase;
+  assign term = reference_code;
 
-  // trim steering: cells 1 to 8 while the bit is on, cell 16 while it is off
-  function automatic logic [5:0] steer(input logic [4:0] offset_code, input logic leg, input logic half);
+  // Trim steering. A calibrated bit uses two's complement: cells 1 to 8 while it is on, cell 16
+  // while it is off. The bit under calibration uses offset binary (cell 16 on while it is off,
+  // equal to the sign bit while it is on), so that the held auto-zero level does not depend on
+  // the trial code; judge minus auto-zero is t steps in both cases.
+  function automatic logic [5:0] steer(input logic [4:0] offset_code, input logic leg, input logic half,
+                                       input logic own);
     logic [4:0] twos;
     twos = {~offset_code[4], offset_code[3:0]};
-    return {half, ~leg & twos[4], {4{leg}} & twos[3:0]};
+    if (own) return {half, leg ? offset_code[4] : 1'b1, {4{leg}} & offset_code[3:0]};
+    else return {half, ~leg & twos[4], {4{leg}} & twos[3:0]};
   endfunction
 
   logic [3:0] half_cell;
+  logic [3:0] own_bit;
   assign half_cell = reference_phase ? 4'b0001 << bit_index : 4'b0000;
+  assign own_bit = calibrating ? 4'b0001 << bit_index : 4'b0000;
 
-  assign trim8  = steer(search[0], legs[8], half_cell[0]);
-  assign trim9  = steer(search[1], legs[9], half_cell[1]);
-  assign trim10 = steer(search[2], legs[10], half_cell[2]);
-  assign trim11 = steer(search[3], legs[11], half_cell[3]);
+  assign trim8  = steer(search[0], legs[8], half_cell[0], own_bit[0]);
+  assign trim9  = steer(search[1], legs[9], half_cell[1], own_bit[1]);
+  assign trim10 = steer(search[2], legs[10], half_cell[2], own_bit[2]);
+  assign trim11 = steer(search[3], legs[11], half_cell[3], own_bit[3]);
 
   // comparator and span
   assign az    = reference_phase;
+  assign fast  = (state == FAST);
   assign calen = calibrating;
   assign done  = (state == FINISHED);
   assign gain2 = done ? span : 1'b1;

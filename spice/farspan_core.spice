@@ -1,7 +1,7 @@
 .subckt farspan_core VDD VSS VREF VREFN IBIAS VOUT CLK CLKI
 + B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 BT
 + T8_1 T8_2 T8_4 T8_8 T8_16 T8_H T9_1 T9_2 T9_4 T9_8 T9_16 T9_H T10_1
-+ T10_2 T10_4 T10_8 T10_16 T10_H T11_1 T11_2 T11_4 T11_8 T11_16 T11_H AZ STROBE
++ T10_2 T10_4 T10_8 T10_16 T10_H T11_1 T11_2 T11_4 T11_8 T11_16 T11_H AZ FAST BLANK STROBE
 + CALEN GAIN2 DEC
 
 * bias
@@ -32,7 +32,7 @@ xtrim11 LOUT ITR11 T11_1 T11_2 T11_4 T11_8 T11_16 T11_H VDD VSS farspan_trim
 * output buffer and comparator
 xbuffer LOUT VOUT GAIN2 IBUF VDD VSS farspan_buffer
 * each auto-zero loop closes here, between the stage output and its switch
-xcomparator VOUT AZ STROBE CALEN DEC ICMP CD1P CD1P CD1N CD1N CD2P CD2P CD2N CD2N CD3P CD3P
+xcomparator VOUT AZ FAST BLANK STROBE CALEN DEC ICMP CD1P CD1P CD1N CD1N CD2P CD2P CD2N CD2N CD3P CD3P
 + CD3N CD3N VDD VSS farspan_comparator
 
 * clock receiver

@@ -5,7 +5,7 @@ start-up. It sets the feedback reference of buck and LDO controllers, so its fig
 accuracy and low-frequency noise. A res_high_po ladder divides a 0.5 V reference, a two-stage Miller
 buffer drives the output at gain 2 (1.0 V span) or gain 1 (0.5 V span), and four signed 5-bit
 current trims correct the weights of bits 8 to 11. An auto-zeroed comparator at the output and a
-SystemVerilog sequencer find the trim codes by successive approximation in 118 clock cycles.
+SystemVerilog sequencer find the trim codes by successive approximation in 122 clock cycles.
 
 ```
  VREF, VREFN ──► farspan_ladder ──── LOUT ──► farspan_buffer ──┬──► VOUT (10 pF ∥ 20 kΩ)
@@ -36,20 +36,32 @@ SystemVerilog sequencer find the trim codes by successive approximation in 118 c
 Calibration runs at gain 2 for bit 8, then 9, 10 and 11. For bit k the auto-zero code sets bits 0
 to k-1 and the terminating leg, so the ladder holds the lower bits plus one LSB, and the half trim
 cell of bit k adds a quarter LSB. The judge code sets bit k alone. A successive-approximation
-search over the trim code t (-16 to +15 steps of 0.5 LSB, two's complement) keeps the largest code
-whose judge output is not above the auto-zero output, which leaves the bit within (-0.25, +0.25] LSB
-of the corrected lower bits. Trims of bits already calibrated stay applied.
+search over the trim code t (-16 to +15 steps of 0.5 LSB) keeps the largest code whose judge output
+is not above the auto-zero output, which leaves the bit within (-0.25, +0.25] LSB of the corrected
+lower bits. Trims of bits already calibrated stay applied.
 
-| Step | Cycles at 500 kHz |
-|---|---|
-| Reset release, start | 2 |
-| Settling before each bit (auto-zero code, AZ asserted) | 4 |
-| Each of 5 decisions: auto-zero 2 cycles, judge 3 cycles, STROBE in the second half of the last | 5 |
-| Four bits, 4 x (4 + 5 x 5) | 116 |
-| DONE asserted on cycle | 118 |
+The comparator auto-zeros once per bit and holds that level over the five decisions, so its input
+moves only by the change of the trial code between decisions. While the reset is asserted the
+ladder already holds the auto-zero code of bit 8.
 
-The judge phase is three cycles because the ladder's step into the judge code disturbs the
-preamplifier for about 5 us (`doc/failures.rst`).
+| Step | Cycles at 500 kHz | Comparator |
+|---|---|---|
+| Reset release, start | 2 | off |
+| Fast settling of each bit (auto-zero code) | 2 | AZ and FAST asserted, filter resistor bypassed |
+| Slow settling | 3 | AZ asserted, filter at its own time constant |
+| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, BLANK in the first half cycle, STROBE in the second half of the last cycle |
+| Four bits, 4 x (2 + 3 + 5 x 5) | 120 | |
+| DONE asserted on cycle | 122 | |
+
+The 16-cell of the bit under calibration is steered in offset binary during its own calibration:
+it injects while the bit is off and follows the sign bit of the trial code while the bit is on.
+The difference between the judge and auto-zero injections is then exactly t steps for every trial
+code, so the held level does not depend on the trial. Every other bit keeps the two's complement
+steering (the 16-cell injects while the bit is off only for negative codes), whose on-minus-off
+difference is the same t steps, so the codes found serve normal operation on both spans.
+
+BLANK opens the comparator's input gate for 1 us at the start of each decision, which keeps the
+glitch of the ladder and trim switches out of the filter.
 
 ## Results
 
