@@ -1,7 +1,7 @@
 FarSpanRefDac comparator with the buffer and its low-pass in front
 
 .param ltop=42 lbot=42 step=0 jump=0 tfast=4u taz=10u first=9u period=10u decisions=5 blanking=1u
-.param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)} hold=1e15
+.param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)}
 
 * gear, because the trapezoidal rule can step the latch across its regeneration
 .options method=gear
@@ -32,13 +32,13 @@ xbuf inp vout gain2 ibuf vdd 0 farspan_buffer
 cload vout 0 10p
 rload vout 0 20k
 
-* Logic inputs: fast settling, then auto-zero released at taz. Each decision starts with the input
-* blanked and ends with a strobe.
+* Logic inputs: fast settling, then auto-zero released at taz with the input blanked for 1 us.
+* Each decision ends with a strobe.
 vfast fasts 0 dc 0 pwl(0 {vdd} {tfast} {vdd} {tfast+10n} 0)
 rfast fasts fast 200
 vaz azs 0 dc {vdd} pulse({vdd} 0 {taz} 10n 10n 1 2)
 raz azs az 200
-vblank blanks 0 dc 0 pulse(0 {vdd} {taz} 10n 10n {blanking-10n} {period})
+vblank blanks 0 dc 0 pulse(0 {vdd} {taz} 10n 10n {blanking-10n} 1)
 rblank blanks blank 200
 vstrobe strobes 0 dc 0 pulse(0 {vdd} {taz+first} 10n 10n 0.99u {period})
 rstrobe strobes strobe 200
@@ -69,25 +69,26 @@ ii3n 0 z3n dc 0 ac 0
 * The judge state's operating point must hold the floating auto-zero nodes at the voltages that
 * the auto-zero phase left, not where leakage would take them. For .noise and .ac each held node
 * is tied through 1 TH to a source set from a transient; the inductor is open over the noise band
-* (resonance below 1 Hz) and the series resistor opens the tie for the transients.
+* (resonance below 1 Hz). Outside the noise analyses the tie is 1 Tohm and 1 nH, because a 1 TH
+* inductor in a transient keeps its current and upsets the time step.
 vh1p h1p 0 0
 vh1n h1n 0 0
 vh2p h2p 0 0
 vh2n h2n 0 0
 vh3p h3p 0 0
 vh3n h3n 0 0
-rh1p h1p k1p {hold}
-rh1n h1n k1n {hold}
-rh2p h2p k2p {hold}
-rh2n h2n k2n {hold}
-rh3p h3p k3p {hold}
-rh3n h3n k3n {hold}
-lh1p k1p xcmp.g1p 1e12
-lh1n k1n xcmp.g1n 1e12
-lh2p k2p xcmp.g2p 1e12
-lh2n k2n xcmp.g2n 1e12
-lh3p k3p xcmp.g3p 1e12
-lh3n k3n xcmp.g3n 1e12
+rh1p h1p k1p 1e12
+rh1n h1n k1n 1e12
+rh2p h2p k2p 1e12
+rh2n h2n k2n 1e12
+rh3p h3p k3p 1e12
+rh3n h3n k3n 1e12
+lh1p k1p xcmp.g1p 1n
+lh1n k1n xcmp.g1n 1n
+lh2p k2p xcmp.g2p 1n
+lh2n k2n xcmp.g2n 1n
+lh3p k3p xcmp.g3p 1n
+lh3n k3n xcmp.g3n 1n
 
 * noiseless probe of the charge held on the input capacitors
 bstore store 0 v = v(xcmp.vf) - v(xcmp.vfd) - v(xcmp.g1p) + v(xcmp.g1n)
@@ -150,6 +151,7 @@ foreach node 1p 1n 2p 2n 3p 3n
   let held = {$heldplot}.az{$node}
   alter vh{$node} dc = $&held
   alter rh{$node} = 1
+  alter lh{$node} = 1e12
 end
 alter vstep acmag = 1
 noise v(store) vstep dec 20 10 1g 1
@@ -194,7 +196,6 @@ setplot previous
 set voutnoise = $curplot
 ac dec 20 10 1g
 let hlatch = v(d3n, d3p)/v(vout)
-let hfilter = (v(xcmp.vf) - v(xcmp.vfd))/v(vout)
 let hpre = v(d3n, d3p)/(v(xcmp.vf) - v(xcmp.vfd))
 set jac = $curplot
 op
@@ -206,18 +207,18 @@ end
 alter vaz dc = $&supply
 setplot const
 foreach node 1p 1n 2p 2n 3p 3n
-  alter rh{$node} = 1e15
+  alter rh{$node} = 1e12
+  alter lh{$node} = 1e-9
 end
 
-* The spectra are referred to the input. The series path (vout, the input switches and the filter
-* resistors of both sides) reaches the judge sample through hj and the held sample through haz, so its two
-* samples add with their complex transfer and the sample spacing. The auto-zero switches act in
-* the auto-zero state only. The preamplifier, bias and dummy side are correlated between the
+* The spectra are referred to the input. The series path (vout, the input switches and the
+* filter resistors of both sides) reaches the judge sample through hj and the held sample through
+* haz, so its two samples add with their complex transfer and the sample spacing. The auto-zero
+* switches act in the auto-zero state only. The preamplifier and bias are correlated between the
 * samples with the spacing alone.
 setplot const
 let f = real({$jac}.frequency)
 let npts = length(f)
-let index = vector(npts)
 let gpre = mag({$jac}.hpre[40])
 let hj = {$jac}.hlatch/gpre
 let haz = {$azac}.hstore
@@ -308,14 +309,17 @@ echo "noise_uvrms = $&ownworst"
 echo "decision_noise_uv = $&decisionworst"
 echo "note: the noise figures are .noise estimates, the transient runs are noiseless"
 
+* The latch regenerates within a few ns, so the step is limited to 5 ns; with 10 ns ngspice
+* sometimes lost the time step at a strobe at ss_cold.
 * Static error at the four auto-zero levels of the calibration (vout 62.5, 125, 250 and 500 mV),
 * each entered from the previous bit's judge level, with the input held at each decision; then the
 * lag of decision 5 after trial steps of 4, 2, 1 and 0.5 LSB in one direction. The latch gain
 * ahead makes its own offset negligible, so the zero of the latch input is the threshold; two
 * steps bracket it and a secant step refines it.
-save vout d3n d3p dec strobe xcmp.vf
+save vout d3n d3p dec strobe xcmp.vf xcmp.vfd
 setplot const
 let worst = 0
+let failed = 0
 let levels = 5
 let level = 0
 while level < levels
@@ -371,8 +375,20 @@ while level < levels
     alterparam step = $&stepnow
     reset
     let tstop = taz + first + (decisions - 1)*period
-    tran 10n $&tstop
+    tran 10n $&tstop 0 5n
     set tranplot = $curplot
+    let tend = time[length(time) - 1]
+    if tend < tstop - 1n
+      echo "transient stopped at $&tend s, repeated with a 2 ns step limit"
+      tran 10n $&tstop 0 2n
+      set tranplot = $curplot
+      let tend = time[length(time) - 1]
+      if tend < tstop - 1n
+        setplot const
+        let failed = 1
+        setplot $tranplot
+      end
+    end
     let tsettled = taz - 10n
     let residual = v(xcmp.vf) - v(xcmp.vfd) - v(vout)
     meas tran settled find residual at=$&tsettled
@@ -426,7 +442,12 @@ while level < levels
   end
   let level = level + 1
 end
-echo "offset_lsb = $&worst"
+* a transient that stops early leaves its measures at old values, so no figure is printed then
+if failed = 0
+  echo "offset_lsb = $&worst"
+else
+  echo "offset_lsb not measured: a transient stopped early"
+end
 
 * decision time at a quarter lsb of overdrive, from dec low and the start of the strobe edge
 * the latch regenerates within a nanosecond, so the time step is capped

@@ -120,3 +120,74 @@ yet; each such part has a row in ``signoff/pending``.
      - Estimated VREF and VREFN wire resistances are in the ladder netlist of every bench, and the
        whole bench also measures codes 1365 and 2730, which draw the most.
      - ``whole.inl_pts_lsb`` over 11 codes, including 1365 and 2730.
+
+Review of the held auto-zero calibration
+----------------------------------------
+
+The second calibration design (one auto-zero held over the five decisions of a bit, a slow input
+filter, offset-binary steering of the bit under calibration, a fast settling phase and a quiet
+dummy side) was reviewed before it was built by one reviewer with the specification and the new
+timing and noise budget. The reviewer worked cases with small ngspice decks and numpy. The design
+was changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A VOUT step moves the first stage's common mode, which settles through the auto-zero switch
+       and the 24 kohm loads in about 14 us at ss_cold. The settling current through the input
+       capacitor drops across the filter resistor, so the filter node is 0.7 to 4.9 mV off VOUT
+       at auto-zero release and every search ends at t = -16.
+     - serious
+     - The first stage has diode and cross-coupled loads, whose common-mode conductance is high,
+       and the dummy side is a full copy of the input network from VSS, so a common-mode current
+       drops the same voltage on both sides.
+     - ``comparator`` bench: ``settled_level*`` (filter difference against VOUT at release) and
+       ``offset_level*`` after steps of 62.5, 125 and 250 mV at every corner.
+   * - H2
+     - One fast cycle is too short at ss_cold: the class-A output slews into about 310 pF and
+       4 mV remains at auto-zero release after a 250 mV step.
+     - serious
+     - Two fast cycles per bit, so DONE comes on cycle 122. The reset state holds the auto-zero
+       code of bit 8. The bypass is a transmission gate without a series resistor.
+     - ``whole.done_cycles``; ``comparator.offset_lsb`` at level 3 (250 mV step).
+   * - H3
+     - The noise sum misses the gate: the first-cut preamplifier gives 10.3 uV in the judge state
+       at ff_hot against 3 uV budgeted, and its flicker noise is three times the budget.
+     - serious
+     - Low-threshold pfet input pair of 1000 um2 per device and first-stage gain of about 30.
+       A larger input network (450 pF) was tried and taken back, because the buffer does not
+       settle it within the fast phase at ss_cold.
+     - ``comparator`` bench prints every term at each decision's sample spacing.
+   * - H4
+     - The ``.noise`` operating point drifts to leakage-set voltages at ff_hot even with
+       ``.nodeset`` or 1 Tohm ties.
+     - moderate
+     - The bench ties each held node through 1 TH to its held voltage for the operating point
+       only, and prints the held voltages against the auto-zero values.
+     - ``comparator`` bench log.
+   * - H5
+     - Filter lag after the trial steps (0.19 LSB at decision 2 at ss_cold) and the ladder's step
+       into the judge code (+0.075 LSB at the strobe of bit 11).
+     - moderate
+     - The input gate opens for 1 us after the ladder's step into the judge code (BLANK, first
+       decision of each bit), and the lag of the five-decision sequence is counted in the static
+       error.
+     - ``comparator.offset_lsb`` (level 4: trial steps of 4, 2, 1 and 0.5 LSB); ``whole`` run.
+   * - H6
+     - The held preamplifier remembers earlier inputs through the leakage of its short auto-zero
+       switches at g2 and g3 (-13.5 uV after 1 mV held for 40 us at ff_hot).
+     - minor
+     - Auto-zero switches of stages 2 and 3 at L = 0.5 um and 1 um.
+     - ``comparator.offset_lsb`` at ff_hot, decisions 1 to 5.
+   * - H7
+     - With Rf = Rg = 10 kohm the buffer's output branch needs about 140 uA.
+     - minor
+     - Left to the buffer.
+     - ``loop`` bench.

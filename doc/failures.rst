@@ -142,10 +142,20 @@ Bias noise stored as a differential error
    6.1 uV).
 
 Fast phase limited by the buffer's ringing
-   With 0.5 kohm in series with the bypass switch, a 250 mV step between bits made the buffer ring
-   for about 3 us, and the filter node still lagged VOUT by 61 uV at the end of the fast phase. The
-   slow phase only removes a factor of e^2, so the first decision of bit 11 was 0.039 LSB off.
-   The bypass is now the transmission gate alone, which left 0.001 LSB.
+   With 0.5 kohm in series with the bypass switch and 450 pF in the input network (300 pF filter
+   and 150 pF input capacitor), a 250 mV step between bits made the buffer ring for about 3 us,
+   and the filter node still lagged VOUT by 61 uV at the end of the fast phase at tt. The slow
+   phase only removes a factor of e^2, so the first decision of bit 11 was 0.039 LSB off. Without
+   the resistor the error fell to 0.001 LSB at tt, but at ss_cold VOUT still rang until about
+   3.5 us, the first stage's common mode followed about 0.5 us later, and its settling current
+   after the fast phase left 0.06 LSB. The input network went back to the 200 pF and 100 pF of the
+   plan, which settles at ss_cold within about 4 uV.
+
+Time step lost at a strobe
+   At ss_cold a static-error transient sometimes stopped with "timestep too small" at a strobe
+   edge, and the measures after it kept the values of the previous run. The transients now run
+   with a 5 ns step limit, a run that still stops early is repeated at 2 ns, and the bench prints
+   no static error if a run still fails.
 
 Integration
 -----------

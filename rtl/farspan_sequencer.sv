@@ -98,7 +98,8 @@ module farspan_sequencer (
   assign judge_first = (state == JUDGE) && (count == 3'd0);
   assign judge_last = (state == JUDGE) && phase_end;
 
-  // input blanked in the first half of each decision, strobe in the second half of its last cycle
+  // input blanked in the first half cycle after the ladder's step into the judge code, strobe in
+  // the second half of the last cycle of each decision
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       blank_half  <= 1'b0;
@@ -109,7 +110,7 @@ module farspan_sequencer (
     end
   end
 
-  assign blank = judge_first & ~blank_half;
+  assign blank = judge_first & ~blank_half & (trial == 3'd4);
   assign strobe = strobe_half & judge_last;
 
   // ladder legs

@@ -12,8 +12,8 @@ xazi az azb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xazip az azb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsb fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfsbp fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfsi fast fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfsip fast fastb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfsi fast fastb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsip fast fastb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstbb stbb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstbbp stbb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstbi stb stbb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch tail and four resets
@@ -26,11 +26,11 @@ xsna selb cal sna VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xsnb sna blankb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspa selb cal VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspb selb blankb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel sel selb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselp sel selb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsel sel selb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xselp sel selb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias from ICMP, off without CALEN
-xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 ua diode, vsg kept low for the ss_cold headroom of ICMP and of the first tail
+xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 ua diode, vsg kept low for the ss_cold headroom of ICMP and the first tail
 xsb pb cal ICMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet because pb sits below mid-supply
 xpu pb cal VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpm nb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:5, 2 ua into the nfet diode
@@ -40,9 +40,9 @@ xnoff nb calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * input low-pass, tau 2 us on cf while judging and 3 us with cin while auto-zeroing
 xsfn VIN sel vs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ transmission gate well below rf over 0.06 to 1 v
 xsfp VIN selb vs VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrf vs vf VSS sky130_fd_pr__res_high_po w=1.41 l=28.3 $ 6.7 k
-xcf vf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=236 mult=236 $ 300 pf, sets the filter kt/c
-xcin vf g1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=118 mult=118 $ 150 pf offset store, in series with cf it sets the auto-zero kt/c
+xrf vs vf VSS sky130_fd_pr__res_high_po w=1.41 l=43 $ 10 k
+xcf vf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157 $ 200 pf, sets the filter kt/c
+xcin vf g1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79 mult=79 $ 100 pf offset store, in series with cf it sets the auto-zero kt/c
 
 * fast settling around rf
 xbfn vs fast vf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -51,11 +51,11 @@ xbfp vs fastb vf VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 * dummy side, a copy of the input network from vss, so that common-mode currents into the input
 * capacitors drop the same voltage on both sides
 xsfd VSS sel vsd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=28.3
+xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=43
 xbfdn vsd fast vfd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbfdp vsd fastb vfd VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcfd vfd VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=236 mult=236
-xcd vfd g1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=118 mult=118
+xcfd vfd VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157
+xcd vfd g1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79 mult=79
 cwvf vf VSS 20f $ wire estimate
 cwg1p g1p VSS 10f $ wire estimate
 cwg1n g1n VSS 10f $ wire estimate
@@ -68,7 +68,8 @@ xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 m=10 mult=10 ad=23.2 as=23.2 
 xm1p D1P g1p s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1000 um2 against flicker noise
 xm1n D1N g1n s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Diode loads with cross-coupled devices of 12/13 their size: the difference gain is near 30,
-* while the common mode sees both, so the input capacitors settle in common mode within 0.5 us.
+* while the common mode sees both, so the input capacitors settle in common mode within about
+* 0.5 us at ss_cold.
 xld1p D1P D1P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld1n D1N D1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlx1p D1P D1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58

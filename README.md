@@ -49,7 +49,7 @@ ladder already holds the auto-zero code of bit 8.
 | Reset release, start | 2 | off |
 | Fast settling of each bit (auto-zero code) | 2 | AZ and FAST asserted, filter resistor bypassed |
 | Slow settling | 3 | AZ asserted, filter at its own time constant |
-| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, BLANK in the first half cycle, STROBE in the second half of the last cycle |
+| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, STROBE in the second half of the last cycle |
 | Four bits, 4 x (2 + 3 + 5 x 5) | 120 | |
 | DONE asserted on cycle | 122 | |
 
@@ -60,8 +60,8 @@ code, so the held level does not depend on the trial. Every other bit keeps the 
 steering (the 16-cell injects while the bit is off only for negative codes), whose on-minus-off
 difference is the same t steps, so the codes found serve normal operation on both spans.
 
-BLANK opens the comparator's input gate for 1 us at the start of each decision, which keeps the
-glitch of the ladder and trim switches out of the filter.
+BLANK opens the comparator's input gate for the first half cycle of a bit's first decision, which
+keeps the glitch of the ladder's step into the judge code out of the filter.
 
 ## Results
 
