@@ -151,11 +151,15 @@ Fast phase limited by the buffer's ringing
    after the fast phase left 0.06 LSB. The input network went back to the 200 pF and 100 pF of the
    plan, which settles at ss_cold within about 4 uV.
 
-Time step lost at a strobe
-   At ss_cold a static-error transient sometimes stopped with "timestep too small" at a strobe
-   edge, and the measures after it kept the values of the previous run. The transients now run
-   with a 5 ns step limit, a run that still stops early is repeated at 2 ns, and the bench prints
-   no static error if a run still fails.
+Time step lost in the static-error transients
+   With five strobes in each transient, ngspice at ss_cold sometimes stopped with "timestep too
+   small" at a strobe edge, and later at the start of a run, and the measures after it kept the
+   values of the previous run. The held-node ties (1 TH in series with 1 Tohm, left in the netlist
+   for the transients) were part of the cause: an inductor that large keeps its current and makes
+   a nearly floating node. Outside the noise analyses the ties are now 1 nH and 1 Tohm, the
+   transients run with a 5 ns step limit, a run that still stops early is repeated at 2 ns, and the
+   bench prints no static error if a run fails. A ``.if`` block that removed the ties instead
+   broke the parameters of the kit's model files.
 
 Integration
 -----------

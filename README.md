@@ -77,27 +77,48 @@ on the 1.0 V span.
 | INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.07 LSB | | | met |
 | INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.28, +0.24 | -0.23, -0.46 | +0.28, -0.19 | met |
 | DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.29, -0.36 (+0.07 nominal) | -0.21, -0.43 | +0.25, -0.17 | met |
-| Cycles from reset release to DONE (done) | at most 128 | 118 | 118 | 118 | met |
+| Cycles from reset release to DONE (done) | at most 128 | 122 | 122 | 122 | met |
 | Supply current, calibrated, code 4095 (idd) | at most 400 uA | 204, 198 uA | | | met |
 | Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 20.9 uV | 18.1 uV | 23.6 uV | met, and the 30 uV stretch |
 | 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.45 us | 0.43 us | 0.40 us | met |
 | 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.29 us | 0.20 us | met |
 | Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 86.3 deg | 87.7 deg | 83.8 deg | met |
 | Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 83.1 deg | 85.5 deg | 78.7 deg | met |
-| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 73.1 deg | 64.6 deg | 88.0 deg | met |
+| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 92.4 deg | 75.7 deg | 93.4 deg | met |
 | V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.9 deg | 74.1 deg | 75.7 deg | met |
-| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 47.5 uV | 35.9 uV | 113 uV | missed, pending |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 28.3 uV | 23.5 uV | 34.9 uV | missed at tt and ff_hot, pending |
 | Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.65 ohm | 1.67 ohm | met |
 | Driver dead time (dead_time) | at least 1 ns | 2.27 ns | 3.28 ns | 1.86 ns | met |
 | Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 LSB | 0.502 LSB | 0.496 LSB | met |
 | Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 LSB | 0.502 LSB | 0.498 LSB | met |
 | Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.012 LSB | 0.006 LSB | 0.032 LSB | met |
 | Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | met |
-| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | -0.007 LSB | -0.007 LSB | +0.007 LSB | met |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.017 LSB | +0.049 LSB | +0.009 LSB | met |
+
+The calibration path (comparator, sequencer and phase timing) is the held auto-zero design of
+this commit. Its rows were rerun with it: the comparator rows at the three corners, the whole
+bench at the three corners without mismatch, and one mismatch sample of the whole bench at tt.
+
+| Whole bench, held auto-zero | tt | ss_cold | ff_hot | tt, sample 1 |
+|---|---|---|---|---|
+| DONE cycle | 122 | 122 | 122 | 122 |
+| Trim codes, bits 8 to 11 (steps) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, -1, -5 |
+| Worst MSB DNL (dnl_msb_lsb) | +0.068 LSB | -0.031 LSB | -0.079 LSB | -0.276 LSB |
+| INL at the sampled codes (inl_pts_lsb) | +0.072 LSB | -0.138 LSB | +0.172 LSB | -0.154 LSB |
+| Supply current at code 4095 | 203.4 uA | 191.5 uA | 231.7 uA | 203.6 uA |
+
+The other mismatch rows (function, dnl_msb and idd with two samples at each corner) and the block
+rows of the ladder, buffer and trims come from the first cut and were not rerun.
+
+The decision noise is a `.noise` estimate with the present buffer, whose white density at VOUT
+during calibration is 48, 41 and 58 nV/rtHz at tt, ss_cold and ff_hot (154, 136 and 164 nV/rtHz
+at 1 kHz). The comparator's own part is 15.0, 13.6 and 17.4 uV, so the row is met once VOUT
+carries about 38 nV/rtHz at tt and 32 nV/rtHz at ff_hot, with its flicker noise lowered in the
+same ratio.
 
 Reported without a limit: output offset -0.05 mV and gain error -0.10 % at tt nominal (untrimmed;
 1.35 and -0.03 mV, -0.012 and +0.040 % in the two tt mismatch samples), comparator input noise
-26.7 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
+15.0 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
 six mismatch samples bit 11 takes -4 to +1 steps. The supply current at ss_cold is 186 to 192 uA
 and at ff_hot 225 to 231 uA (the row is held at tt only).
 
