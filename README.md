@@ -97,18 +97,20 @@ on the 1.0 V span.
 
 The calibration path (comparator, sequencer and phase timing) is the held auto-zero design of
 this commit. Its rows were rerun with it: the comparator rows at the three corners, the whole
-bench at the three corners without mismatch, and one mismatch sample of the whole bench at tt.
+bench at the three corners without mismatch, and its two mismatch samples at tt.
 
-| Whole bench, held auto-zero | tt | ss_cold | ff_hot | tt, sample 1 |
-|---|---|---|---|---|
-| DONE cycle | 122 | 122 | 122 | 122 |
-| Trim codes, bits 8 to 11 (steps) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, -1, -5 |
-| Worst MSB DNL (dnl_msb_lsb) | +0.068 LSB | -0.031 LSB | -0.079 LSB | -0.276 LSB |
-| INL at the sampled codes (inl_pts_lsb) | +0.072 LSB | -0.138 LSB | +0.172 LSB | -0.154 LSB |
-| Supply current at code 4095 | 203.4 uA | 191.5 uA | 231.7 uA | 203.6 uA |
+| Whole bench, held auto-zero | tt | ss_cold | ff_hot | tt, sample 1 | tt, sample 2 |
+|---|---|---|---|---|---|
+| DONE cycle | 122 | 122 | 122 | 122 | 122 |
+| Trim codes, bits 8 to 11 (steps) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, -1, -5 | 0, 0, +1, +1 |
+| Worst MSB DNL (dnl_msb_lsb) | +0.068 LSB | -0.031 LSB | -0.079 LSB | -0.276 LSB | +0.147 LSB |
+| INL at the sampled codes (inl_pts_lsb) | +0.072 LSB | -0.138 LSB | +0.172 LSB | -0.154 LSB | -0.185 LSB |
+| Supply current at code 4095 | 203.4 uA | 191.5 uA | 231.7 uA | 203.6 uA | 197.9 uA |
 
-The other mismatch rows (function, dnl_msb and idd with two samples at each corner) and the block
-rows of the ladder, buffer and trims come from the first cut and were not rerun.
+The mismatch samples at ss_cold and ff_hot and the block rows of the ladder, buffer and trims come
+from the first cut and were not rerun. With this design a whole run takes 7 to 9 minutes on one
+core with other jobs beside it, and the comparator bench about 7 minutes a corner, because it
+runs 15 transients of 59 us for the static error.
 
 The decision noise is a `.noise` estimate with the present buffer, whose white density at VOUT
 during calibration is 48, 41 and 58 nV/rtHz at tt, ss_cold and ff_hot (154, 136 and 164 nV/rtHz
