@@ -7,7 +7,7 @@
 // is not measured, because the output needs more than one hold to settle from that step.
 module whole_stimulus (
     input  logic [3:0]  inputs,
-    output logic [28:0] controls,
+    output logic [30:0] controls,
     output logic [13:0] ladder
 );
 
@@ -27,7 +27,7 @@ module whole_stimulus (
   int          slot;
 
   logic [11:0] legs;
-  logic term, az, strobe, gain2, calen, done;
+  logic term, az, fast, blank, strobe, gain2, calen, done;
   logic [5:0] trim8, trim9, trim10, trim11;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -47,7 +47,7 @@ module whole_stimulus (
   farspan_sequencer sequencer (
       .clk, .rst_n, .span, .dec, .code, .legs, .term,
       .trim8, .trim9, .trim10, .trim11,
-      .az, .strobe, .gain2, .calen, .done
+      .az, .fast, .blank, .strobe, .gain2, .calen, .done
   );
 
   // trim codes for the log, two's complement steps of 0.5 LSB
@@ -56,7 +56,7 @@ module whole_stimulus (
       $display("trim_bit%0d_steps = %0d", i + 8, $signed({~sequencer.search[i][4], sequencer.search[i][3:0]}));
   end
 
-  assign controls = {done, calen, gain2, strobe, az, trim11, trim10, trim9, trim8};
+  assign controls = {done, calen, gain2, strobe, az, fast, blank, trim11, trim10, trim9, trim8};
   assign ladder = {span_drive, term, legs};
 
 endmodule

@@ -143,6 +143,67 @@ Latch decisions lost in the time step
    (wires and the next gates), and the comparator and whole-circuit benches integrate with gear,
    which decides the same case cleanly in 5 ns.
 
+Judge-state noise taken at a leakage-set operating point
+   Each ``.noise`` analysis computes its own operating point, so in the judge state the floating
+   auto-zero nodes sat where switch leakage put them, not at the voltages that auto-zero leaves.
+   At ff_hot this moved the later stages off their bias, lowered the gain that refers the noise to
+   the input, and gave 113 uV. The bench now ties each held node through a 1 TH inductor to the
+   voltage that a transient with AZ asserted and then released leaves on it, which holds the
+   operating point and is open over the noise band. The same path read 53.8 uV at ff_hot.
+
+Static error equal to the bisection step
+   Eight bisection steps over 2 LSB gave a static error of -0.0073 LSB, which was the step itself.
+   The bench now reads the latch input just before the strobe at two steps of the input and
+   refines the zero by a secant step, which resolves the threshold to well below 0.001 LSB.
+
+Probe sources inside the comparator
+   Six 0 V sources in farspan_comparator opened the auto-zero loops for the loop-gain bench, which
+   LVS refuses. Each stage output and the far end of its auto-zero switch are now pins of the cell,
+   tied together in farspan_core, and the comparator bench inserts its probe between them.
+
+pfet input pair without headroom, again
+   The held auto-zero design first used a pfet_01v8 pair of 1000 um2 per device on diode and
+   cross-coupled nfet loads. Its source-gate voltage of about 1.06 V left the 100 uA tail in triode
+   at tt (92 mV across it) and at ss_cold (2 mV). The pair is now pfet_01v8_lvt, which leaves
+   about 0.2 V across the tail at ss_cold and 1.62 V.
+
+Load noise of the first stage
+   With diode and cross-coupled loads of moderate inversion (W/L 6.5 at 12.5 uA) the loads gave
+   more thermal noise than the input pair, and with 104 um2 each their flicker noise dominated: the
+   preamplifier alone was 14 uV in the judge state at tt. The loads are now long nfet_01v8_lvt
+   devices (W/L 0.125 a unit, 26 and 24 units), which keeps the difference gain at 31 and the
+   common-mode conductance high, and the stage runs at 100 uA. The preamplifier fell to 5.4 uV in
+   the judge state.
+
+Bias noise stored as a differential error
+   With the dummy filter node tied to VSS through a switch, the common-mode current that tail and
+   bias noise drive into the input capacitors drops across the filter resistor on the main side
+   only, and the auto-zero state stored it: 17.5 uV at tt, mostly flicker of the bias mirrors. The
+   dummy side is again a full copy of the input network from VSS (switch, resistor, bypass and
+   capacitors), which also cancels the common-mode settling current of a VOUT step. The stored
+   preamplifier noise fell to 7.7 uV, at the cost of the dummy resistor's kT/C (filter pair 4.3 to
+   6.1 uV).
+
+Fast phase limited by the buffer's ringing
+   With 0.5 kohm in series with the bypass switch and 450 pF in the input network (300 pF filter
+   and 150 pF input capacitor), a 250 mV step between bits made the buffer ring for about 3 us,
+   and the filter node still lagged VOUT by 61 uV at the end of the fast phase at tt. The slow
+   phase only removes a factor of e^2, so the first decision of bit 11 was 0.039 LSB off. Without
+   the resistor the error fell to 0.001 LSB at tt, but at ss_cold VOUT still rang until about
+   3.5 us, the first stage's common mode followed about 0.5 us later, and its settling current
+   after the fast phase left 0.06 LSB. The input network went back to the 200 pF and 100 pF of the
+   plan, which settles at ss_cold within about 4 uV.
+
+Time step lost in the static-error transients
+   With five strobes in each transient, ngspice at ss_cold sometimes stopped with "timestep too
+   small" at a strobe edge, and later at the start of a run, and the measures after it kept the
+   values of the previous run. The held-node ties (1 TH in series with 1 Tohm, left in the netlist
+   for the transients) were part of the cause: an inductor that large keeps its current and makes
+   a nearly floating node. Outside the noise analyses the ties are now 1 nH and 1 Tohm, the
+   transients run with a 5 ns step limit, a run that still stops early is repeated at 2 ns, and the
+   bench prints no static error if a run fails. A ``.if`` block that removed the ties instead
+   broke the parameters of the kit's model files.
+
 Integration
 -----------
 

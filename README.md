@@ -5,7 +5,7 @@ start-up. It sets the feedback reference of buck and LDO controllers, so its fig
 accuracy and low-frequency noise. A res_high_po ladder divides a 0.5 V reference, a two-stage Miller
 buffer drives the output at gain 2 (1.0 V span) or gain 1 (0.5 V span), and four signed 5-bit
 current trims correct the weights of bits 8 to 11. An auto-zeroed comparator at the output and a
-SystemVerilog sequencer find the trim codes by successive approximation in 118 clock cycles.
+SystemVerilog sequencer find the trim codes by successive approximation in 122 clock cycles.
 
 ```
  VREF, VREFN ──► farspan_ladder ──── LOUT ──► farspan_buffer ──┬──► VOUT (10 pF ∥ 20 kΩ)
@@ -36,20 +36,32 @@ SystemVerilog sequencer find the trim codes by successive approximation in 118 c
 Calibration runs at gain 2 for bit 8, then 9, 10 and 11. For bit k the auto-zero code sets bits 0
 to k-1 and the terminating leg, so the ladder holds the lower bits plus one LSB, and the half trim
 cell of bit k adds a quarter LSB. The judge code sets bit k alone. A successive-approximation
-search over the trim code t (-16 to +15 steps of 0.5 LSB, two's complement) keeps the largest code
-whose judge output is not above the auto-zero output, which leaves the bit within (-0.25, +0.25] LSB
-of the corrected lower bits. Trims of bits already calibrated stay applied.
+search over the trim code t (-16 to +15 steps of 0.5 LSB) keeps the largest code whose judge output
+is not above the auto-zero output, which leaves the bit within (-0.25, +0.25] LSB of the corrected
+lower bits. Trims of bits already calibrated stay applied.
 
-| Step | Cycles at 500 kHz |
-|---|---|
-| Reset release, start | 2 |
-| Settling before each bit (auto-zero code, AZ asserted) | 4 |
-| Each of 5 decisions: auto-zero 2 cycles, judge 3 cycles, STROBE in the second half of the last | 5 |
-| Four bits, 4 x (4 + 5 x 5) | 116 |
-| DONE asserted on cycle | 118 |
+The comparator auto-zeros once per bit and holds that level over the five decisions, so its input
+moves only by the change of the trial code between decisions. While the reset is asserted the
+ladder already holds the auto-zero code of bit 8.
 
-The judge phase is three cycles because the ladder's step into the judge code disturbs the
-preamplifier for about 5 us (`doc/failures.rst`).
+| Step | Cycles at 500 kHz | Comparator |
+|---|---|---|
+| Reset release, start | 2 | off |
+| Fast settling of each bit (auto-zero code) | 2 | AZ and FAST asserted, filter resistor bypassed |
+| Slow settling | 3 | AZ asserted, filter at its own time constant |
+| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, STROBE in the second half of the last cycle |
+| Four bits, 4 x (2 + 3 + 5 x 5) | 120 | |
+| DONE asserted on cycle | 122 | |
+
+The 16-cell of the bit under calibration is steered in offset binary during its own calibration:
+it injects while the bit is off and follows the sign bit of the trial code while the bit is on.
+The difference between the judge and auto-zero injections is then exactly t steps for every trial
+code, so the held level does not depend on the trial. Every other bit keeps the two's complement
+steering (the 16-cell injects while the bit is off only for negative codes), whose on-minus-off
+difference is the same t steps, so the codes found serve normal operation on both spans.
+
+BLANK opens the comparator's input gate for the first half cycle of a bit's first decision, which
+keeps the glitch of the ladder's step into the judge code out of the filter.
 
 ## Results
 
@@ -65,27 +77,50 @@ on the 1.0 V span.
 | INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.07 LSB | | | met |
 | INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.28, +0.24 | -0.23, -0.46 | +0.28, -0.19 | met |
 | DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.29, -0.36 (+0.07 nominal) | -0.21, -0.43 | +0.25, -0.17 | met |
-| Cycles from reset release to DONE (done) | at most 128 | 118 | 118 | 118 | met |
+| Cycles from reset release to DONE (done) | at most 128 | 122 | 122 | 122 | met |
 | Supply current, calibrated, code 4095 (idd) | at most 400 uA | 204, 198 uA | | | met |
 | Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 20.9 uV | 18.1 uV | 23.6 uV | met, and the 30 uV stretch |
 | 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.45 us | 0.43 us | 0.40 us | met |
 | 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.29 us | 0.20 us | met |
 | Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 86.3 deg | 87.7 deg | 83.8 deg | met |
 | Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 83.1 deg | 85.5 deg | 78.7 deg | met |
-| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 73.1 deg | 64.6 deg | 88.0 deg | met |
+| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 92.4 deg | 75.7 deg | 93.4 deg | met |
 | V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.9 deg | 74.1 deg | 75.7 deg | met |
-| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 47.5 uV | 35.9 uV | 113 uV | missed, pending |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 28.3 uV | 23.5 uV | 34.9 uV | missed at tt and ff_hot, pending |
 | Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.65 ohm | 1.67 ohm | met |
 | Driver dead time (dead_time) | at least 1 ns | 2.27 ns | 3.28 ns | 1.86 ns | met |
 | Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 LSB | 0.502 LSB | 0.496 LSB | met |
 | Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 LSB | 0.502 LSB | 0.498 LSB | met |
 | Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.012 LSB | 0.006 LSB | 0.032 LSB | met |
 | Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | met |
-| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | -0.007 LSB | -0.007 LSB | +0.007 LSB | met |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.017 LSB | +0.049 LSB | +0.009 LSB | met |
+
+The calibration path (comparator, sequencer and phase timing) is the held auto-zero design of
+this commit. Its rows were rerun with it: the comparator rows at the three corners, the whole
+bench at the three corners without mismatch, and its two mismatch samples at tt.
+
+| Whole bench, held auto-zero | tt | ss_cold | ff_hot | tt, sample 1 | tt, sample 2 |
+|---|---|---|---|---|---|
+| DONE cycle | 122 | 122 | 122 | 122 | 122 |
+| Trim codes, bits 8 to 11 (steps) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, -1, -5 | 0, 0, +1, +1 |
+| Worst MSB DNL (dnl_msb_lsb) | +0.068 LSB | -0.031 LSB | -0.079 LSB | -0.276 LSB | +0.147 LSB |
+| INL at the sampled codes (inl_pts_lsb) | +0.072 LSB | -0.138 LSB | +0.172 LSB | -0.154 LSB | -0.185 LSB |
+| Supply current at code 4095 | 203.4 uA | 191.5 uA | 231.7 uA | 203.6 uA | 197.9 uA |
+
+The mismatch samples at ss_cold and ff_hot and the block rows of the ladder, buffer and trims come
+from the first cut and were not rerun. With this design a whole run takes 7 to 9 minutes on one
+core with other jobs beside it, and the comparator bench about 7 minutes a corner, because it
+runs 15 transients of 59 us for the static error.
+
+The decision noise is a `.noise` estimate with the present buffer, whose white density at VOUT
+during calibration is 48, 41 and 58 nV/rtHz at tt, ss_cold and ff_hot (154, 136 and 164 nV/rtHz
+at 1 kHz). The comparator's own part is 15.0, 13.6 and 17.4 uV, so the row is met once VOUT
+carries about 38 nV/rtHz at tt and 32 nV/rtHz at ff_hot, with its flicker noise lowered in the
+same ratio.
 
 Reported without a limit: output offset -0.05 mV and gain error -0.10 % at tt nominal (untrimmed;
 1.35 and -0.03 mV, -0.012 and +0.040 % in the two tt mismatch samples), comparator input noise
-26.7 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
+15.0 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
 six mismatch samples bit 11 takes -4 to +1 steps. The supply current at ss_cold is 186 to 192 uA
 and at ff_hot 225 to 231 uA (the row is held at tt only).
 
