@@ -33,9 +33,14 @@ vcalen_src calen_s 0 0
 rcalen calen_s calen 200
 vaz_src az_s 0 0
 raz az_s az 200
+vfast_src fast_s 0 0
+rfast fast_s fast 200
+vblank_src blank_s 0 0
+rblank blank_s blank 200
 vstrobe_src strobe_s 0 0
 rstrobe strobe_s strobe 200
-xcmp out az strobe calen dec icmp vdd 0 farspan_comparator
+xcmp out az fast blank strobe calen dec icmp d1p d1p d1n d1n d2p d2p d2n d2n d3p d3p d3n d3n vdd 0
++ farspan_comparator
 cdec dec 0 5f
 
 .control
@@ -44,29 +49,36 @@ op
 let buf_idd_ua = i(vmbuf) * 1e6
 echo "buf_idd_ua = $&buf_idd_ua"
 
-* phase margin in four states: gain 2 and gain 1 with calen low, then gain 2 with calen high,
-* auto-zero closed and open
+* phase margin in five states: gain 2 and gain 1 with calen low, then gain 2 with calen high,
+* auto-zero closed and open, and the fast settling phase with the filter bypassed
 setplot const
 let high = op1.v(vdd)
-let gainset = vector(4) * 0
-let calset = vector(4) * 0
-let azset = vector(4) * 0
+let gainset = vector(5) * 0
+let calset = vector(5) * 0
+let azset = vector(5) * 0
+let fastset = vector(5) * 0
 let gainset[0] = high
 let gainset[2] = high
 let gainset[3] = high
+let gainset[4] = high
 let calset[2] = high
 let calset[3] = high
+let calset[4] = high
 let azset[2] = high
-let pmset = vector(4)
-let ugfset = vector(4)
+let azset[4] = high
+let fastset[4] = high
+let pmset = vector(5)
+let ugfset = vector(5)
 let k = 0
-while k < 4
+while k < 5
   let level = gainset[k]
   alter vgain_src dc = $&level
   let level = calset[k]
   alter vcalen_src dc = $&level
   let level = azset[k]
   alter vaz_src dc = $&level
+  let level = fastset[k]
+  alter vfast_src dc = $&level
 
   alter vprobe acmag = 1
   ac dec 40 100 1g
@@ -93,9 +105,10 @@ while k < 4
 end
 let pm_1v0_deg = pmset[0]
 let pm_0v5_deg = pmset[1]
-let pm_cal_deg = min(pmset[2], pmset[3])
+let pm_cal_deg = min(pmset[2], min(pmset[3], pmset[4]))
 let pm_cal_az_deg = pmset[2]
 let pm_cal_judge_deg = pmset[3]
+let pm_cal_fast_deg = pmset[4]
 let ugf_1v0_mhz = ugfset[0]
 let ugf_0v5_mhz = ugfset[1]
 let ugf_cal_mhz = ugfset[2]
@@ -104,6 +117,7 @@ echo "pm_0v5_deg = $&pm_0v5_deg"
 echo "pm_cal_deg = $&pm_cal_deg"
 echo "pm_cal_az_deg = $&pm_cal_az_deg"
 echo "pm_cal_judge_deg = $&pm_cal_judge_deg"
+echo "pm_cal_fast_deg = $&pm_cal_fast_deg"
 echo "ugf_1v0_mhz = $&ugf_1v0_mhz"
 echo "ugf_0v5_mhz = $&ugf_0v5_mhz"
 echo "ugf_cal_mhz = $&ugf_cal_mhz"
@@ -113,6 +127,7 @@ echo "ugf_cal_mhz = $&ugf_cal_mhz"
 alter vgain_src dc = $&high
 alter vcalen_src dc = 0
 alter vaz_src dc = 0
+alter vfast_src dc = 0
 dc vin 31.25e-3 499.9e-3 9.7632e-3
 let last = length(v(out)) - 1
 let slope = (v(out)[last] - v(out)[0]) / (v(in)[last] - v(in)[0])

@@ -29,6 +29,10 @@ vcalen calen_s 0 pwl(0 0 20u 0 20.001u {vdd})
 rcalen calen_s calen 200
 vaz az_s 0 pwl(0 0 20u 0 20.001u {vdd})
 raz az_s az 200
+vfast fast_s 0 0
+rfast fast_s fast 200
+vblank blank_s 0 0
+rblank blank_s blank 200
 vstrobe strobe_s 0 0
 rstrobe strobe_s strobe 200
 
@@ -52,7 +56,8 @@ xbuffer lout inm vout ibuf vdd 0 farspan_buffer
 xfeedback vout inm gain2 vdd 0 farspan_feedback
 rload vout 0 20k
 cload vout 0 10p
-xcmp vout az strobe calen dec icmp vdd 0 farspan_comparator
+xcmp vout az fast blank strobe calen dec icmp d1p d1p d1n d1n d2p d2p d2n d2n d3p d3p d3n d3n vdd 0
++ farspan_comparator
 cdec dec 0 5f
 
 .control
