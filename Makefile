@@ -60,6 +60,7 @@ pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build/.setup all
+	$(SIGNOFF) run signoff/ladder.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff

@@ -75,8 +75,10 @@ yet; each such part has a row in ``signoff/pending``.
        1 ohm. The extraction is capacitance only, so no bench would see it.
      - moderate
      - VREF and VREFN are star-routed with at most 0.03 ohm shared.
-     - Estimated wire resistances in the ladder netlist now (R3); a check of the drawn rails'
-       shared resistance comes with the layout (later).
+     - The layout script computes every branch and rail from the drawn squares and cuts, prints
+       them, and fails when two MSB branches differ by more than 0.1 ohm or a rail shares more
+       than 0.03 ohm inside the cell. The trunk outside the cell is a 0.022 to 0.029 ohm met4
+       estimate in ``farspan_core``.
    * - 8
      - The model's INL depends on the comparator's offset and noise and on the buffer's DC transfer,
        yet no bench produced them, so the model would have run with an ideal comparator and a

@@ -144,7 +144,10 @@ it moved function_tt to 3.38 LSB, and was caught.
 The project needs `signoff`, the sign-off command installed on the build machine. Only a run that
 ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. `signoff/farspan.limits.toml` is an unchanged copy of the locked
-limits, and `signoff/farspan.toml` adds the cells, benches and the planted fault.
+limits, and `signoff/farspan.toml` adds the cells, benches, project rows and the planted circuit
+fault. `signoff/ladder.toml` is the drawn ladder's own configuration (kind analog): Magic and
+KLayout DRC, netgen LVS, capacitance extraction, its term_lsb row on the extracted ladder with gates
+driven from 1 ns sources, and the planted layout fault.
 
 ## Running
 
@@ -153,21 +156,29 @@ Two commands do all of the set-up on a fresh machine (they install the Python pa
 
 | Command | What it does |
 |---|---|
-| `make whole` | the whole circuit at the typical corner: calibration, then the sampled codes; prints the DONE cycle, the trim codes, the MSB DNL and the INL |
-| `make test` | the measurement tests (pytest), then `signoff run signoff/farspan.toml` on every bench, corner and planted fault |
+| `make whole` | the whole circuit at the typical corner: calibration, then the sampled codes on both spans; prints the DONE cycle, the trim codes, the MSB DNL and both INL figures |
+| `make test` | the measurement tests (pytest), then `signoff run` of `signoff/ladder.toml` and `signoff/farspan.toml` on every bench, corner and planted fault |
 
 `.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Other targets:
-`make tables` builds the gm/ID and inverter delay tables in `build/tables` from ngspice sweeps of the
-kit's devices, and `make rtl` compiles the sequencer for the whole-circuit bench.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the ladder into `build/layout/farspan_ladder.gds` and prints each branch's and rail's resistance |
+| `make picture` | `doc/farspan_ladder.png` from that GDS |
+| `make crossings` | each block's shortest bench at the eight crossings of `crossings/farspan_crossings.toml`, outside CI; writes `doc/crossings_figures.rst` |
+| `make tables` | the gm/ID and inverter delay tables in `build/tables` from ngspice sweeps of the kit's devices |
+| `make rtl` | compiles the sequencer for the whole-circuit bench |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `farspan_core`, which connects them |
+| `layout/` | the gdstk script that draws `farspan_ladder`, and the script of its picture |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one a bench, and the d_cosim wrapper of the whole-circuit bench |
-| `python/farspan/` | the gm/ID tables and the INL and DNL extractor |
-| `tests/` | tests of the measurement code, and the planted fault |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the design review table and the failure log |
+| `python/farspan/` | the gm/ID tables, the INL and DNL extractor and the crossing tables |
+| `tests/` | tests of the measurement code, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `crossings/` | the crossing corners, a configuration that CI does not run |
+| `doc/` | the design review, the failure log, the crossings and the ladder's picture |
