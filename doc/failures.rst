@@ -204,6 +204,20 @@ Time step lost in the static-error transients
    bench prints no static error if a run fails. A ``.if`` block that removed the ties instead
    broke the parameters of the kit's model files.
 
+Decision noise at ff_hot, three attempts
+   The row holds the decision noise at 24 uV. The first cut, which auto-zeroed before every
+   decision through a 0.8 us filter, gave 47.5 uV at tt and 53.8 uV at ff_hot once the judge
+   state's operating point was held. Attempt 1, the held auto-zero per bit with the first cut's
+   buffer, gave 31.6, 30.3 and then 28.3 uV at tt (27.0 uV with a 450 pF input network, which the
+   fast phase could not settle) and 34.9 uV at ff_hot. Attempt 2 lowered VOUT's own noise during
+   calibration (buffer tail 35 uA, three times the pair area, 10 kohm feedback resistors), from
+   58 to 39 nV/rtHz white at ff_hot, and the row fell to 20.8 uV at tt, 17.6 uV at ss_cold and
+   25.6 uV at ff_hot. Attempt 3 weighed a slower filter: 30 % more filter resistance would take
+   about 1.5 uV off at ff_hot but double the filter lag at ss_cold, where the static error is
+   already 0.040 LSB, so it was not taken. At ff_hot the VOUT terms are 15.2 uV (judge sample) and
+   14.3 uV (held sample), the preamplifier's sampled noise 11.0 uV and its judge-state noise
+   7.7 uV. The row stays open at ff_hot with its best figure of 25.6 uV.
+
 Integration
 -----------
 
