@@ -52,7 +52,8 @@ CROSSING_COMMAND = $(SIGNOFF) sim crossings/farspan_crossings.toml $(subst $(com
 comma := ,
 
 crossings: build/.setup all
-	$(CROSSING_COMMAND) -j $(JOBS) --out build/crossings
+	@# a missed row makes signoff sim exit non-zero; the tables still need every run's log
+	-$(CROSSING_COMMAND) -j $(JOBS) --out build/crossings
 	$(PYTHON) -m farspan.crossings --runs build/crossings --benches $(CROSSING_BENCHES) \
 		--corners $(CROSSING_CORNERS) --command "$(CROSSING_COMMAND)" --out doc/crossings_figures.rst
 
