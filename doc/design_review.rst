@@ -263,5 +263,6 @@ was changed as below.
    * - H7
      - With Rf = Rg = 10 kohm the buffer's output branch needs about 140 uA.
      - minor
-     - Left to the buffer.
-     - ``loop`` bench.
+     - The output branch carries 170 uA, which leaves about 53 uA in the output nfet at full scale
+       with the bias 10 % low at ss_cold and ff_hot.
+     - ``loop`` bench (``chord_dev_lsb``, ``buf_idd_fs_ua``).
