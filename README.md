@@ -65,79 +65,74 @@ keeps the glitch of the ladder's step into the judge code out of the filter.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and from
-`signoff sim` runs made on 2026-12-20 with the sources of this commit: the whole-circuit rows from
-`signoff sim signoff/farspan.toml whole` (the typical corner alone, and two mismatch samples at each
-corner), the block rows from `signoff sim signoff/farspan.toml ladder loop bias trim comparator
-noise step` at tt, ss_cold and ff_hot. `signoff run` in CI makes the same runs. One LSB is 244 uV
-on the 1.0 V span.
+Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 (the
+`signoff run signoff/farspan.toml` and `signoff run signoff/ladder.toml` that it makes, with the
+sources of the commit that added this table). The ladder is simulated from its extracted layout
+(capacitance only) in every bench that contains it: whole, ladder, step and noise. The buffer,
+feedback network, bias, trims, drivers and comparator are schematics. One LSB is 244 uV on the
+1.0 V span and 122 uV on the 0.5 V span.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.07 LSB | | | met |
-| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.28, +0.24 | -0.23, -0.46 | +0.28, -0.19 | met |
-| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.29, -0.36 (+0.07 nominal) | -0.21, -0.43 | +0.25, -0.17 | met |
-| Cycles from reset release to DONE (done) | at most 128 | 122 | 122 | 122 | met |
-| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 204, 198 uA | | | met |
-| Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 20.9 uV | 18.1 uV | 23.6 uV | met, and the 30 uV stretch |
-| 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.45 us | 0.43 us | 0.40 us | met |
-| 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.29 us | 0.20 us | met |
-| Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 86.3 deg | 87.7 deg | 83.8 deg | met |
-| Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 83.1 deg | 85.5 deg | 78.7 deg | met |
-| Auto-zero loop phase margin (comparator_az_pm) | at least 60 deg | 92.4 deg | 75.7 deg | 93.4 deg | met |
-| V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.9 deg | 74.1 deg | 75.7 deg | met |
-| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 28.3 uV | 23.5 uV | 34.9 uV | missed at tt and ff_hot, pending |
-| Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.65 ohm | 1.67 ohm | met |
-| Driver dead time (dead_time) | at least 1 ns | 2.27 ns | 3.28 ns | 1.86 ns | met |
-| Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 LSB | 0.502 LSB | 0.496 LSB | met |
-| Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 LSB | 0.502 LSB | 0.498 LSB | met |
-| Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.012 LSB | 0.006 LSB | 0.032 LSB | met |
-| Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | met |
-| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.017 LSB | +0.049 LSB | +0.009 LSB | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.110 LSB | | | extracted ladder | met |
+| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.225, -0.180 | -0.213, -0.137 | -0.227, +0.342 | extracted ladder | met |
+| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | +0.269, -0.289 | +0.208, +0.200 | -0.279, -0.296 | extracted ladder | met |
+| INL on the 0.5 V span after a span change, 2 samples (inl_0v5) | within 1 LSB | +0.077, -0.209 | -0.234, -0.129 | -0.043, +0.239 | extracted ladder | met |
+| Cycles from reset release to DONE (done) | at most 128 | 122 | 122 | 122 | extracted ladder | met |
+| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 278, 272 uA | | | extracted ladder | met |
+| Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 13.1 uV | 11.6 uV | 14.7 uV | extracted ladder | met, and the 30 uV stretch |
+| 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.37 us | 0.43 us | 0.33 us | extracted ladder | met |
+| 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.32 us | 0.20 us | extracted ladder | met |
+| 64-LSB step settling, calibration state (settle_cal) | at most 3 us | 0.42 us | 0.44 us | 0.46 us | extracted ladder | met |
+| Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 90.0 deg | 92.8 deg | 85.7 deg | schematic | met |
+| Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 86.0 deg | 89.4 deg | 78.9 deg | schematic | met |
+| Buffer phase margin, calibration state, worst of AZ, judge and fast phase (pm_cal) | at least 55 deg | 71.4 deg | 79.2 deg | 66.3 deg | schematic | met |
+| Auto-zero loop phase margin, worst stage (comparator_az_pm) | at least 60 deg | 92.4 deg | 75.7 deg | 93.4 deg | schematic | met |
+| V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.7 deg | 73.9 deg | 75.6 deg | schematic | met |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 20.8 uV | 17.6 uV | 25.6 uV | schematic | missed at ff_hot, pending |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.018 LSB | +0.040 LSB | +0.009 LSB | schematic | met |
+| VOUT white noise density in calibration (calibration_noise_white) | at most 40 nV/rtHz | 32.4 | 28.2 | 38.0 | extracted ladder | met |
+| VOUT noise density at 1 kHz in calibration (calibration_noise_flicker) | at most 100 nV/rtHz | 87.9 | 78.6 | 93.0 | extracted ladder | met |
+| Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.68 ohm | 1.67 ohm | extracted ladder | met |
+| Terminating leg's step (term_lsb) | 1 +- 0.05 LSB | 0.986 | 0.987 | 0.985 | extracted ladder | met |
+| Driver dead time (dead_time) | at least 1 ns | 2.29 ns | 3.31 ns | 1.87 ns | extracted ladder | met |
+| Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 | 0.502 | 0.496 | schematic | met |
+| Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 | 0.502 | 0.498 | schematic | met |
+| Half cell (half_cell) | 0.25 +- 0.03 LSB | 0.249 | 0.251 | 0.248 | schematic | met |
+| Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.011 | 0.006 | 0.030 | schematic | met |
+| Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | schematic | met |
 
-The calibration path (comparator, sequencer and phase timing) is the held auto-zero design of
-this commit. Its rows were rerun with it: the comparator rows at the three corners, the whole
-bench at the three corners without mismatch, and its two mismatch samples at tt.
+`signoff/ladder.toml` ended SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, term_lsb on
+the ladder alone with its gates driven from 1 ns sources 1.003, 1.006 and 1.003 LSB at tt, ss_cold
+and ff_hot, and both entries of the layout fault caught. The drawn ladder is 499 x 328 um
+(163,761 um2, `doc/farspan_ladder.png`); the layout script prints a spread of 0.001 ohm
+(VREF) and 0.002 ohm (VREFN) between the MSB branches and at most 0.026 ohm shared on a rail.
 
-| Whole bench, held auto-zero | tt | ss_cold | ff_hot | tt, sample 1 | tt, sample 2 |
-|---|---|---|---|---|---|
-| DONE cycle | 122 | 122 | 122 | 122 | 122 |
-| Trim codes, bits 8 to 11 (steps) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, -1, -5 | 0, 0, +1, +1 |
-| Worst MSB DNL (dnl_msb_lsb) | +0.068 LSB | -0.031 LSB | -0.079 LSB | -0.276 LSB | +0.147 LSB |
-| INL at the sampled codes (inl_pts_lsb) | +0.072 LSB | -0.138 LSB | +0.172 LSB | -0.154 LSB | -0.185 LSB |
-| Supply current at code 4095 | 203.4 uA | 191.5 uA | 231.7 uA | 203.6 uA | 197.9 uA |
+Reported without a limit: untrimmed output offset 3.1 and 4.4 mV and gain error -0.147 and
+-0.158 % in the two tt mismatch samples (-0.05 mV and -0.098 % at tt nominal), comparator input
+noise 14.0, 12.3 and 16.9 uV at tt, ss_cold and ff_hot (`.noise` estimates). The trim codes at tt
+nominal are 0 for bits 8 to 11; over the six mismatch samples bit 10 takes -2 to +1 steps and bit
+11 -4 to +1. The logic's own supply current is not in the transistor runs, because the sequencer
+runs in Icarus through d_cosim.
 
-The mismatch samples at ss_cold and ff_hot and the block rows of the ladder, buffer and trims come
-from the first cut and were not rerun. With this design a whole run takes 7 to 9 minutes on one
-core with other jobs beside it, and the comparator bench about 7 minutes a corner, because it
-runs 15 transients of 59 us for the static error.
+The decision noise is met at tt and ss_cold and missed at ff_hot by 1.6 uV after three recorded
+attempts (`doc/failures.rst`). At 125 C the two samples of VOUT through the input filter give
+15.2 and 14.3 uV and the preamplifier's sampled noise 11.0 uV. The crossings are recorded in
+`doc/crossings.rst`: every block works there, and the chord deviation (0.13 and 0.16 LSB at the
+two fast and hot crossings with high resistors) and the decision noise (25.1 uV at the slow and
+hot crossings) are open in `signoff/pending`.
 
-The decision noise is a `.noise` estimate with the present buffer, whose white density at VOUT
-during calibration is 48, 41 and 58 nV/rtHz at tt, ss_cold and ff_hot (154, 136 and 164 nV/rtHz
-at 1 kHz). The comparator's own part is 15.0, 13.6 and 17.4 uV, so the row is met once VOUT
-carries about 38 nV/rtHz at tt and 32 nV/rtHz at ff_hot, with its flicker noise lowered in the
-same ratio.
+Times: `bash .ci/run` on a clean clone with eight cores took 12 min 55 s (775 s), ending SIGNOFF
+PASS for the ladder and SIGNOFF OPEN for the specification, with every failing item in
+`signoff/pending`. Its seven whole-circuit runs took 199 to 229 s of transient each, side by side.
+One whole run at tt took 4 min 10 s (237 s of CPU) with KLU and the bench's tolerances, and
+14 min 8 s (760 s of CPU) with the sparse solver, the default relative tolerance, a truncation
+tolerance of 7 and a 50 ns step; both beside other jobs, with the same figures to five digits.
 
-Reported without a limit: output offset -0.05 mV and gain error -0.10 % at tt nominal (untrimmed;
-1.35 and -0.03 mV, -0.012 and +0.040 % in the two tt mismatch samples), comparator input noise
-15.0 uV at tt (a `.noise` estimate). The trim codes at tt nominal are 0 for bits 8 to 11; over the
-six mismatch samples bit 11 takes -4 to +1 steps. The supply current at ss_cold is 186 to 192 uA
-and at ff_hot 225 to 231 uA (the row is held at tt only).
-
-One whole-circuit run at tt takes 7 to 10 minutes on one core: `make whole` took 6 min 47 s on an
-otherwise idle machine with the sources of this commit, and the first complete run (98 cycles of
-calibration, other jobs beside it) took 9 min 50 s. With 118 cycles, the seven runs of the whole bench side by
-side on eight cores took 9 min 55 s of wall time and 63 min of CPU. The
-logic's own supply current is not in the transistor runs, because the sequencer runs in Icarus
-through d_cosim.
-
-`bash .ci/run` on a clean clone with eight cores took 20 min 45 s on 2026-12-20 (the tables and the
-sequencer build, the 14 tests, then `signoff run`: 590 s for the specification rows, 531 s for the
-planted fault). It ended SIGNOFF OPEN, with every failing item in `signoff/pending`.
-
-The planted fault `tests/faults/swapped_terminating_leg.patch` wires the terminating leg's driver
-with its outputs swapped, so every MSB is calibrated against a reference one LSB short. In that run
-it moved function_tt to 3.38 LSB, and was caught.
+The planted circuit fault `tests/faults/half_cell_full_unit.patch` gives the half cell a full
+unit's sources and moved half_lsb to 0.50 LSB, so the half_cell row caught it. The planted layout
+fault `tests/faults/term_leg_on_next_node.patch` draws the terminating leg on the next ladder node;
+it fails LVS and moves term_lsb to 1.64 LSB.
 
 ## Sign-off
 
