@@ -52,6 +52,9 @@ rusage trantime tranpoints traniter
 meas tran t_done when v(done)=$&half_supply rise=1
 let done_cycles = floor((t_done - 3u) / 2u + 0.5)
 
+* the value farthest from zero, with its sign
+define signed_worst(x) vecmax(x) * (vecmax(x) ge -vecmin(x)) + vecmin(x) * (vecmax(x) lt -vecmin(x))
+
 * each code holds two cycles from the clock edge after DONE; its level is the mean of the
 * last microsecond but 0.2 us of its hold
 let hold = 4u
@@ -72,37 +75,22 @@ meas tran idd avg i(vdd) from=$&start to=$&stop
 * 1.0 V span, line through codes 256 and 4095
 let lsb = (levels[10] - levels[1]) / 3839
 let inl = (levels[0,10] - levels[1] - (codes[0,10] - 256) * lsb) / lsb
-let inl_pts_lsb = inl[0]
-let slot = 1
-while slot < 11
-  if abs(inl[slot]) > abs(inl_pts_lsb)
-    let inl_pts_lsb = inl[slot]
-  end
-  let slot = slot + 1
-end
+let inl_pts_lsb = signed_worst(inl)
 let dnl8 = (levels[1] - levels[0]) / lsb - 1
 let dnl9 = (levels[3] - levels[2]) / lsb - 1
 let dnl10 = (levels[5] - levels[4]) / lsb - 1
 let dnl11 = (levels[8] - levels[7]) / lsb - 1
-let dnl_msb_lsb = dnl8
-foreach bit 9 10 11
-  let dnl = dnl$bit
-  if abs(dnl) > abs(dnl_msb_lsb)
-    let dnl_msb_lsb = dnl
-  end
-end
+let dnl = vector(4)
+let dnl[0] = dnl8
+let dnl[1] = dnl9
+let dnl[2] = dnl10
+let dnl[3] = dnl11
+let dnl_msb_lsb = signed_worst(dnl)
 
 * 0.5 V span after SPAN dropped and one slot to settle, line through its codes 256 and 4095
 let lsb_half = (levels[12] - levels[16]) / 3839
 let inl_half = (levels[12,16] - levels[16] - (codes[12,16] - 256) * lsb_half) / lsb_half
-let inl_0v5_lsb = inl_half[0]
-let slot = 1
-while slot < 5
-  if abs(inl_half[slot]) > abs(inl_0v5_lsb)
-    let inl_0v5_lsb = inl_half[slot]
-  end
-  let slot = slot + 1
-end
+let inl_0v5_lsb = signed_worst(inl_half)
 
 let idd_ua = -idd * 1e6
 let offset_mv = (levels[1] - 256 * lsb) * 1e3

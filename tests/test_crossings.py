@@ -9,6 +9,10 @@ def write_run(root, bench, corner, text):
     (folder / "run.log").write_text(text)
 
 
+def write_table(root):
+    (root / "spec" / "table.md").write_text("| Row | Status |\n")
+
+
 def arguments(root, out, corners="hot,cold"):
     return ["--runs", str(root), "--benches", "loop", "--corners", corners,
             "--command", "signoff sim example", "--out", str(out)]
@@ -17,7 +21,7 @@ def arguments(root, out, corners="hot,cold"):
 def test_figures_land_in_their_corner_columns(tmp_path):
     write_run(tmp_path, "loop", "hot", "noise line\npm_deg = 61.5\nugf_mhz = 1.5e+00\n")
     write_run(tmp_path, "loop", "cold", "pm_deg = 72.25\n")
-    (tmp_path / "spec" / "table.md").write_text("| Row | Status |\n")
+    write_table(tmp_path)
     out = tmp_path / "figures.rst"
 
     crossings.main(arguments(tmp_path, out))
@@ -38,7 +42,7 @@ def test_last_value_of_a_name_wins(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     write_run(tmp_path, "loop", "hot", "pm_deg = 61.5\n")
-    (tmp_path / "spec" / "table.md").write_text("| Row |\n")
+    write_table(tmp_path)
     with pytest.raises(SystemExit, match="missing run log"):
         crossings.main(arguments(tmp_path, tmp_path / "figures.rst"))
 
@@ -46,7 +50,7 @@ def test_missing_run_fails(tmp_path):
 def test_log_without_figures_fails(tmp_path):
     write_run(tmp_path, "loop", "hot", "ngspice stopped\n")
     write_run(tmp_path, "loop", "cold", "pm_deg = 72.25\n")
-    (tmp_path / "spec" / "table.md").write_text("| Row |\n")
+    write_table(tmp_path)
     with pytest.raises(ValueError, match="no figures"):
         crossings.main(arguments(tmp_path, tmp_path / "figures.rst"))
 
