@@ -128,7 +128,9 @@ for the ladder and SIGNOFF OPEN for the specification, with every failing item i
 `signoff/pending`. Its seven whole-circuit runs took 199 to 229 s of transient each, side by side.
 One whole run at tt took 4 min 10 s (237 s of CPU) with KLU and the bench's tolerances, and
 14 min 8 s (760 s of CPU) with the sparse solver, the default relative tolerance, a truncation
-tolerance of 7 and a 50 ns step; both beside other jobs, with the same figures to five digits.
+tolerance of 7 and a 50 ns step; both beside other jobs, with the same figures to five digits. A
+later run at tt with the same sources and figures took 4 min 53 s (290 s of CPU) on an otherwise
+idle machine, so the 5 minute aim is met with little margin.
 
 The planted circuit fault `tests/faults/half_cell_full_unit.patch` gives the half cell a full
 unit's sources and moved half_lsb to 0.50 LSB, so the half_cell row caught it. The planted layout
