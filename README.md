@@ -122,8 +122,9 @@ attempts (`doc/failures.rst`). At 125 C the two samples of VOUT through the inpu
 two fast and hot crossings with high resistors) and the decision noise (25.1 uV at the slow and
 hot crossings) are open in `signoff/pending`.
 
-Times: `bash .ci/run` on a clean clone with eight cores took 12 min 55 s (775 s), and 16 min 5 s
-(965 s) again on the commit that added this table, with the same figures. Both ended SIGNOFF PASS
+Times: `bash .ci/run` on a clean clone with eight cores took 12 min 55 s (775 s), 16 min 5 s
+(965 s) on the commit that added this table, and 16 min 23 s (983 s) after the whole bench's
+signed-worst change, each with the same figures. Both ended SIGNOFF PASS
 for the ladder and SIGNOFF OPEN for the specification, with every failing item in
 `signoff/pending`. Its seven whole-circuit runs took 199 to 229 s of transient each, side by side.
 One whole run at tt took 4 min 10 s (237 s of CPU) with KLU and the bench's tolerances, and
