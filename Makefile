@@ -6,9 +6,9 @@ export PYTHONPATH := $(CURDIR)/python
 
 RTL = rtl/farspan_sequencer.sv
 
-.PHONY: all setup rtl tables layout picture whole test pytest signoff crossings clean
+.PHONY: all setup rtl model tables layout picture whole test pytest signoff crossings clean
 
-all: rtl tables layout
+all: rtl model tables layout
 
 setup: build/.setup
 
@@ -21,6 +21,13 @@ rtl: build/rtl/whole.vvp
 build/rtl/whole.vvp: benches/whole_stimulus.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ benches/whole_stimulus.sv $(RTL)
+
+# real-number model around the sequencer
+model: build/model/farspan_model.vvp
+
+build/model/farspan_model.vvp: model/farspan_model.sv model/farspan_analog.sv $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ model/farspan_model.sv model/farspan_analog.sv $(RTL)
 
 tables: build/tables/gmid.csv
 
