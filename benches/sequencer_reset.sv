@@ -37,7 +37,7 @@ module sequencer_reset;
     for (int i = 0; i < OUTPUTS; i++)
       if ($isunknown(outputs[i]) && !unknown[i]) begin
         unknown[i] = 1'b1;
-        $display("unknown output bit %0d (%b) at %0t ns, %s", i, outputs[i], $time, phase);
+        $display("unknown output bit %0d (%b) at %0t, %s", i, outputs[i], $time, phase);
       end
   endtask
 
