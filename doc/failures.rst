@@ -245,3 +245,30 @@ First 0.5 V code not settled
 IBIAS fed backwards in the trim bench
    The trim bench's IBIAS source pulled 10 uA out of the pin, so the bias sat off and the trim
    steps read zero. The source now pushes the current into the pin.
+
+Sequencer
+---------
+
+Every output unknown in the reset test
+   The first reset test read all 44 outputs as unknown. The reset was given as a declaration
+   value, which makes no edge, so the asynchronous reset waited for a clock edge that the unknown
+   clock never gave. The test now drives the reset from X to 0 at time 0, after the sequencer is
+   already waiting on its edge.
+
+Expected codes of the sequencer bench off on bits 10 and 11
+   The bench first took the lower bits' residuals instead of their full deviations (error plus
+   trim) when it worked out the known codes. The MSB-transition DNL that the bench also checks
+   showed the sequencer's residuals as right, and the reference was corrected.
+
+Stock synthesis frontend stopped at the trim steering
+   The flow's default Yosys frontend does not parse a concatenation after ``return``. The flow
+   reads the RTL with the built-in slang frontend (SYNTH_HDL_FRONTEND = slang).
+
+Hold slack read from the wrong path group
+   The flow's final report lists one path for each path group, and the first parse took the clock
+   group's 399 ns. The script now takes the worst over all groups and checks it against the flow's
+   metrics file.
+
+Icarus limits in the bench
+   Icarus 13 supports neither ``inside`` nor unpacked array arguments to tasks, so the bench was
+   rewritten without both.
