@@ -42,12 +42,15 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_1
 * ngspice drops trtol to 1 once XSPICE devices are present, which is several times slower.
 * The looser truncation and relative tolerances and KLU more than halve the run time.
 set xtrtol=30
-save v(vout) v(done) i(vdd)
+save v(vout) v(done) i(vdd) v(calen) v(az) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
 * DONE is expected at cycle 122; a later DONE leaves the last codes outside the run, and their
 * measures then fail the run
 let tstop = 3u + 2u * 124 + 2u + 17 * 4u
 option klu reltol=4e-3
 tran 100n $&tstop
+* waveform for the datasheet's calibration plot, in the run's folder
+set wr_singlescale wr_vecnames
+wrdata calibration_wave.txt v(vout) v(done) v(calen) v(az) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
 rusage trantime tranpoints traniter
 meas tran t_done when v(done)=$&half_supply rise=1
 let done_cycles = floor((t_done - 3u) / 2u + 0.5)
