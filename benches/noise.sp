@@ -72,11 +72,17 @@ noise v(vout) vref_src dec 20 10 100k
 let vout_uvrms = onoise_total * 1e6
 echo "vout_uvrms = $&vout_uvrms"
 
+* spectra for the datasheet, in the run's folder
+set wr_singlescale wr_vecnames
+setplot previous
+wrdata noise_normal.txt onoise_spectrum
+
 * calibration, calen and az high: density at 1 khz and white density from 100 khz to 1 mhz
 alter vcalen dc = $&high
 alter vaz dc = $&high
 noise v(vout) vref_src dec 20 1k 1meg
 setplot previous
+wrdata noise_calibration.txt onoise_spectrum
 let f = frequency
 let density = onoise_spectrum
 let vout_1k_nv = density[0] * 1e9

@@ -62,8 +62,10 @@ cdec dec 0 5f
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(b11) v(gain2) v(calen)
 tran 2n 32u 0 5n
+set wr_singlescale wr_vecnames
+wrdata step_wave.txt v(vout) v(b11) v(gain2) v(calen)
 
 * settling: last time outside 1 LSB of the value 3.9 us after each code edge
 meas tran up1_final find v(vout) at=4.9u
