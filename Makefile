@@ -6,7 +6,8 @@ export PYTHONPATH := $(CURDIR)/python
 
 RTL = rtl/farspan_sequencer.sv
 
-.PHONY: all setup rtl model tables layout picture whole test pytest signoff crossings clean
+.PHONY: all setup rtl model tables layout picture whole test pytest signoff crossings plots
+.PHONY: plot-linearity plot-calibration plot-noise plot-step datasheet clean
 
 all: rtl model tables layout
 
@@ -63,6 +64,43 @@ crossings: build/.setup all
 	-$(CROSSING_COMMAND) -j $(JOBS) --out build/crossings
 	$(PYTHON) -m farspan.crossings --runs build/crossings --benches $(CROSSING_BENCHES) \
 		--corners $(CROSSING_CORNERS) --command "$(CROSSING_COMMAND)" --out doc/crossings_figures.rst
+
+# datasheet curves, outside CI: each bench once at tt, then its plot from the run's own files
+PLOT_MODEL = $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 200 -j 3 --out build/plots/model
+PLOT_WHOLE = $(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0 --out build/plots/whole
+PLOT_NOISE = $(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise
+PLOT_STEP = $(SIGNOFF) sim $(CONFIG) step --corner tt --samples 0 --out build/plots/step
+PLOT = $(PYTHON) -m farspan.plots
+
+plots: plot-linearity plot-calibration plot-noise plot-step
+
+# a missed row makes signoff sim exit non-zero; the plot still needs the run's files, and fails
+# itself when they are missing or garbled
+plot-linearity: build/.setup rtl model layout
+	-$(PLOT_MODEL)
+	$(PLOT) linearity --run build/plots/model/spec/model --command "$(PLOT_MODEL)" --out doc/plots/linearity.png
+
+plot-calibration: build/.setup rtl layout
+	-$(PLOT_WHOLE)
+	$(PLOT) calibration --run build/plots/whole/spec/whole/tt --command "$(PLOT_WHOLE)" --out doc/plots/calibration.png
+
+plot-noise: build/.setup layout
+	-$(PLOT_NOISE)
+	$(PLOT) noise --run build/plots/noise/spec/noise/tt --command "$(PLOT_NOISE)" --out doc/plots/noise.png
+
+plot-step: build/.setup layout
+	-$(PLOT_STEP)
+	$(PLOT) step --run build/plots/step/spec/step/tt --command "$(PLOT_STEP)" --out doc/plots/step.png
+
+# characteristics table and area by block of doc/datasheet.rst, from the runs of make signoff
+DATASHEET_RUNS = --run $(CONFIG) build/signoff/farspan "$(SIGNOFF) run $(CONFIG)" \
+	--run signoff/ladder.toml build/signoff/ladder "$(SIGNOFF) run signoff/ladder.toml"
+
+datasheet: build/.setup layout
+	$(PYTHON) -m farspan.datasheet $(DATASHEET_RUNS) --pending signoff/pending --command "make datasheet" \
+		--out doc/datasheet_table.rst
+	$(PYTHON) -m farspan.area spice/*.spice --top farspan_core \
+		--drawn farspan_ladder=build/layout/farspan_ladder.gds --out doc/datasheet_area.rst
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
