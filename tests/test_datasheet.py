@@ -81,8 +81,9 @@ def test_rows_without_a_limit_go_to_the_second_table(tmp_path):
     assert "``noise``" in first
     assert "``signoff run example``" in text
     offset = rows_of(second)["offset"]
-    assert offset[2:4] == ["none", "+3.10, +4.40"]
+    assert offset[2:4] == ["none", "3.100, 4.400"]
     assert offset[-1] == "reported"
+    assert rows_of(second)["gain_error"][3] == "\N{MINUS SIGN}0.147, +0.050"
 
 
 def test_missing_values_file_fails(tmp_path, capsys):

@@ -231,8 +231,6 @@ def show(value, signed):
         text = f"{value:.0f}"
     elif size >= 10:
         text = f"{value:.1f}"
-    elif size >= 1:
-        text = f"{value:.2f}"
     else:
         text = f"{value:.3f}"
     if signed and value > 0:
@@ -241,7 +239,8 @@ def show(value, signed):
 
 
 def figures(row, corner):
-    signed = row.minimum is not None and row.minimum < 0 or not row.limited
+    values = list(row.nominal.values()) + [value for samples in row.samples.values() for _, value in samples]
+    signed = (row.minimum is not None and row.minimum < 0) or min(values, default=0) < 0
     parts = []
     if corner in row.nominal:
         parts.append(show(row.nominal[corner], signed))

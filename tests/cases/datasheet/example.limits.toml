@@ -51,3 +51,11 @@ figure = "whole.offset_mv"
 unit = "mV"
 samples = 2
 stretch = true
+
+[[spec]]
+name = "gain_error"
+about = "Gain error, untrimmed"
+figure = "whole.gain_error_pct"
+unit = "%"
+samples = 2
+stretch = true

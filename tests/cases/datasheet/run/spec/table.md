@@ -7,3 +7,4 @@
 | Buffer phase margin, calibration state | at least 55 | 66.3 | deg | ff_hot | 66.3 | 79.2 | met on the schematic |
 | MSB transitions within 0.5 LSB, model | at least 0.99 | 0.75 | count | tt, mean of 4 samples | 0.75 | 0.75 | missed on the schematic |
 | Decision noise, a .noise estimate | at most 24 | 25.6 | uV | ff_hot | 17.6 | 25.6 | missed on the schematic |
+| Gain error, untrimmed | no limit | -0.147 | % | tt sample 1 | -0.147 | 0.05 | measured on the schematic (stretch) |
