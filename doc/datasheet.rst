@@ -195,16 +195,16 @@ The rows without a limit are reported as the specification asks. The INL before 
 model's, over the same draws and fit as its calibrated INL. The output offset and gain error are
 those of the calibrated whole circuit on the 1.0 V span, which has no trim for either. The offset
 is the line through codes 256 and 4095 at code 0, and the gain error is that line's slope against
-1.0 V / 4096. The comparator noise is a ``.noise`` estimate, referred to the comparator's input. ngspice
-has no periodic noise analysis and its devices are silent in transient, so the noise of the
-clocked comparator, and its decision noise among the rows with a limit, come from ``.noise`` in
-the held states of the comparator.
+1.0 V / 4096. The comparator noise is referred to the comparator's input. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the noise of the clocked comparator,
+and its decision noise among the rows with a limit, are estimates from ``.noise`` in its auto-zero
+and judge states.
 
 The ladder's area is its drawn cell. The other blocks have no layout yet, so their area is an
 estimate, the sum of the bodies of their transistors (W x L x m), resistors and capacitors from
 their SPICE files, without spacing, wells or wiring. The ratio of the drawn ladder to its own
-device bodies, below the table, shows how far such a sum falls short of a layout. The cap_mim_m3_1 capacitors lie between metal 3 and metal 4, so they can sit above
-other devices.
+device bodies, below the table, shows how far such a sum falls short of a layout. The
+cap_mim_m3_1 capacitors lie between metal 3 and metal 4, so they can sit above other devices.
 
 .. include:: datasheet_area.rst
 
@@ -221,4 +221,4 @@ Curves
    :alt: Drawn ladder with its switches and dummies
 
    The drawn ladder, with interdigitated units, dummies and the star-routed VREF and VREFN rails.
-   Drawn by ``make picture`` from the GDS of ``make layout``.
+   Drawn by ``make picture`` from the GDS of ``make layout`` on 2026-12-21.
