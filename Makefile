@@ -72,7 +72,7 @@ PLOT_NOISE = $(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/
 PLOT_STEP = $(SIGNOFF) sim $(CONFIG) step --corner tt --samples 0 --out build/plots/step
 PLOT = $(PYTHON) -m farspan.plots
 
-plots: plot-linearity plot-calibration plot-noise plot-step
+plots: picture plot-linearity plot-calibration plot-noise plot-step
 
 # a missed row makes signoff sim exit non-zero; the plot still needs the run's files, and fails
 # itself when they are missing or garbled
