@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
 
 
 class SweepError(ValueError):
@@ -68,6 +67,9 @@ def linearity(codes, levels, first=256, last=None, bits=12, fit="endpoint"):
         lsb = (part[-1] - part[0]) / (last - first)
         offset = part[0] - lsb * first
     elif fit == "best":
+        # scipy takes seconds to import, and the model bench runs the endpoint fit 200 times
+        from scipy import stats
+
         line = stats.linregress(span, part)
         lsb, offset = line.slope, line.intercept
     else:

@@ -1,0 +1,248 @@
+"""Model bench: block runs at one corner and mismatch sample, then the real-number model."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from farspan.linearity import linearity
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL_SOURCES = ["model/farspan_model.sv", "model/farspan_analog.sv", "rtl/farspan_sequencer.sv"]
+MSB_CODES = (256, 512, 1024, 2048)
+TRIM_ENDS = (-16, 15)
+VREF = 0.5
+LSB_1V0 = 1.0 / 4096
+
+# ngspice set-up of the sign-off runs; the compatibility mode must be set before the deck is read
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NODE_VOLTAGE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)\s*$")
+# ngspice reports a failed measure or a bad line this way, and a failed measure keeps an old value.
+# An operating point found only by the transient fallback is refused too. A failed gmin stepping
+# that source stepping then finishes is not an error.
+SPICE_FAILURE = re.compile(r"^\s*error\b|failed!|\bno such (vector|variable)\b|transient op", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A block run or the model did not give what the bench needs."""
+
+
+def parameter_names():
+    """Every parameter of farspan_analog, in the order of its parameter table."""
+    names = ["vref_v", "ladder_offset_v"]
+    names += [f"ladder_weight_{k}" for k in range(12)] + ["ladder_weight_t"]
+    names += ["ladder_zout_ohm"] + [f"ladder_ratio_{k}" for k in (8, 9, 10)]
+    for node in (8, 9, 10, 11):
+        names.append(f"trim{node}_off_a")
+        names += [f"trim{node}_cell{cell}_a" for cell in (1, 2, 4, 8, 16)]
+        names.append(f"trim{node}_half_a")
+    names += ["buffer_in_low_v", "buffer_in_high_v"]
+    for gain in ("g2", "g1"):
+        names += [f"buffer_{gain}_offset_v", f"buffer_{gain}_gain"] + [f"buffer_{gain}_dev{i}_v" for i in (1, 2, 3)]
+    names += ["comparator_static_v", "comparator_noise_v", "seed"]
+    return names
+
+
+def read_figures(text, source):
+    """name = value lines of an ngspice log; a name printed twice with two values is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if SPICE_FAILURE.search(line):
+            raise BenchError(f"{source}:{number}: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{source}:{number}: {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}:{number}: {name} is not finite: {word!r}")
+        if name in figures and figures[name] != value:
+            raise BenchError(f"{source}:{number}: {name} printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def run_deck(text, path):
+    """Writes and runs one deck in its folder; returns the log's text."""
+    path.write_text(text)
+    log = path.with_suffix(".log")
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped with code {result.returncode} on {path} (log {log})")
+    return log.read_text()
+
+
+def operating_point(text):
+    """.nodeset line of every node voltage that an 'op' and 'print all' run printed."""
+    settings = []
+    for line in text.splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if match and not match.group(1).startswith("m."):
+            settings.append(f"v({match.group(1)})={match.group(2)}")
+    if not settings:
+        raise BenchError("the operating point run printed no node voltage")
+    return ".nodeset " + " ".join(settings)
+
+
+def simulate(deck, run_dir, header, netlist, settle=False):
+    """Runs a deck of benches/ with the corner's header and cells; returns its figures.
+
+    With settle, the circuit's operating point is solved first and given to the deck as .nodeset.
+    Every operating point of the buffer's loop needs gmin stepping from scratch (about 0.1 s with
+    the comparator), and with a .nodeset they converge directly, to the same solution.
+    """
+    template = (ROOT / deck).read_text()
+    title, body = template.split("\n", 1)
+    name = Path(deck).stem
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    if settle:
+        start, end = text.index("\n.control"), text.index("\n.endc")
+        first = text[:start] + "\n.control\nop\nprint all\n" + text[end:]
+        first_path = run_dir / f"{name}_op.sp"
+        first_log = run_deck(first, first_path)
+        read_figures(first_log, first_path.with_suffix(".log"))
+        point = operating_point(first_log)
+        text = text[:start] + "\n" + point + text[start:]
+    path = run_dir / f"{name}.sp"
+    return read_figures(run_deck(text, path), path.with_suffix(".log"))
+
+
+def write_parameters(path, values):
+    """The parameter file of farspan_analog, after checking that every parameter is there."""
+    names = parameter_names()
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the block runs gave no value for {', '.join(missing)}")
+    lines = [f"{name} {values[name]:.12g}" for name in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(parameters, run_dir, force_trims=None):
+    """Compiles and runs the model; returns the swept levels and the trim codes found."""
+    binary = run_dir / "farspan_model.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the model does not compile:\n{result.stdout}{result.stderr}")
+    sweep = run_dir / "model_sweep.txt"
+    trims = run_dir / "model_trims.txt"
+    command = ["vvp", "-n", str(binary), f"+params={parameters}", f"+sweep={sweep}", f"+trims={trims}"]
+    if force_trims is not None:
+        command.append("+force_trims=" + ",".join(str(int(code)) for code in force_trims))
+    result = subprocess.run(command, capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise BenchError(f"the model stopped:\n{result.stdout}{result.stderr}")
+    levels = np.loadtxt(sweep, ndmin=2)
+    if levels.shape != (4096, 4) or not np.array_equal(levels[:, 0], np.arange(4096)):
+        raise BenchError(f"{sweep} does not hold the 4096 codes of both spans")
+    found = np.loadtxt(trims, dtype=int, ndmin=2)
+    if found.shape != (4, 2) or list(found[:, 0]) != [8, 9, 10, 11]:
+        raise BenchError(f"{trims} does not hold the four trim codes")
+    return levels, found[:, 1]
+
+
+def transfer(codes, levels):
+    """INL and DNL of every code against the endpoint line through codes 256 and 4095."""
+    fit = linearity(codes, levels)
+    inl = (levels - fit.offset - fit.lsb * codes) / fit.lsb
+    dnl = np.concatenate([[0.0], np.diff(levels) / fit.lsb - 1])
+    return fit, inl, dnl
+
+
+def msb_dnl(dnl):
+    """Signed worst of the DNL at the four MSB transitions, and whether all lie within 0.5 LSB."""
+    values = np.array([dnl[code] for code in MSB_CODES])
+    worst = float(values[np.argmax(np.abs(values))])
+    return worst, values, bool(np.all(np.abs(values) <= 0.5))
+
+
+def clipped(trims):
+    """How many trim codes sit at an end of their range."""
+    return sum(1 for code in trims if code in TRIM_ENDS)
+
+
+def write_results(run_dir, levels, trims):
+    codes = levels[:, 0].astype(int)
+    fit_1v0, inl_1v0, dnl_1v0 = transfer(codes, levels[:, 1])
+    fit_0v5, inl_0v5, dnl_0v5 = transfer(codes, levels[:, 2])
+    fit_uncal, inl_uncal, _ = transfer(codes, levels[:, 3])
+    table = np.column_stack([codes, levels[:, 1], inl_1v0, dnl_1v0, levels[:, 2], inl_0v5, dnl_0v5, inl_uncal])
+    np.savetxt(run_dir / "model_codes.csv", table, delimiter=",", comments="",
+               header="code,vout_1v0,inl_1v0,dnl_1v0,vout_0v5,inl_0v5,dnl_0v5,inl_uncal",
+               fmt=["%d"] + ["%.9e"] * 7)
+    with (run_dir / "model_trims.csv").open("w") as out:
+        out.write("bit,code\n")
+        for bit, code in zip((8, 9, 10, 11), trims):
+            out.write(f"{bit},{code}\n")
+    return {
+        "inl_1v0": fit_1v0.worst_inl()[1],
+        "inl_0v5": fit_0v5.worst_inl()[1],
+        "inl_uncal": fit_uncal.worst_inl()[1],
+        "dnl_1v0": dnl_1v0,
+    }
+
+
+def main():
+    start = time.process_time()
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+
+    values = {"vref_v": VREF, "seed": seed}
+    figures = {}
+    figures.update(simulate("benches/model_ladder.sp", run_dir, header, netlist))
+    figures.update(simulate("benches/model_trim.sp", run_dir, header, netlist))
+    figures.update(simulate("benches/model_comparator.sp", run_dir, header, netlist, settle=True))
+    values.update({name: value for name, value in figures.items() if name in parameter_names()})
+    parameters = run_dir / "model_parameters.txt"
+    write_parameters(parameters, values)
+
+    levels, trims = run_model(parameters, run_dir)
+    results = write_results(run_dir, levels, trims)
+    worst, per_bit, ok = msb_dnl(results["dnl_1v0"])
+    child = os.times()
+
+    for bit, code in zip((8, 9, 10, 11), trims):
+        print(f"trim_bit{bit}_steps = {code}")
+    for code, value in zip(MSB_CODES, per_bit):
+        print(f"dnl_code{code}_lsb = {value:.4f}")
+    print(f"comparator_static_lsb = {values['comparator_static_v'] / LSB_1V0:.4f}")
+    print(f"decision_noise_uv = {values['comparator_noise_v'] * 1e6:.2f}")
+    print(f"inl_lsb = {results['inl_1v0']:.4f}")
+    print(f"inl_uncal_lsb = {results['inl_uncal']:.4f}")
+    print(f"inl_0v5_lsb = {results['inl_0v5']:.4f}")
+    print(f"dnl_msb_lsb = {worst:.4f}")
+    print(f"dnl_msb_ok = {int(ok)}")
+    print(f"trim_clipped = {clipped(trims)}")
+    print(f"draw_cpu_s = {time.process_time() - start + child.children_user + child.children_system:.1f}")
+    print("note: block figures from the extracted ladder and the schematics; decision noise is a .noise estimate")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from farspan.model_bench import (BenchError, clipped, msb_dnl, parameter_names, read_figures, run_model,
+                                 transfer, write_parameters)
+
+CASES = Path(__file__).resolve().parent / "cases"
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+def preset_values():
+    values = {}
+    for line in (CASES / "model_preset.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+# Worked by hand: bit 8 is 0.4 LSB light, so with the 0.25 LSB half cell the search keeps +1 step;
+# each higher bit then meets the corrected lower bits (+0.6, -1.8 and +1.2 LSB off), which gives
+# -1, +4 and -2 steps and leaves 0.1, 0.1, 0.2 and 0.2 LSB at the four transitions.
+@needs_icarus
+def test_preset_errors_give_known_trims_and_dnl(tmp_path):
+    levels, trims = run_model(CASES / "model_preset.txt", tmp_path)
+    assert list(trims) == [1, -1, 4, -2]
+    _, _, dnl = transfer(levels[:, 0].astype(int), levels[:, 1])
+    worst, per_bit, ok = msb_dnl(dnl)
+    assert per_bit == pytest.approx([0.1, 0.1, 0.2, 0.2], abs=2e-3)
+    assert worst == pytest.approx(0.2, abs=2e-3) and ok
+    _, _, uncal_dnl = transfer(levels[:, 0].astype(int), levels[:, 3])
+    assert uncal_dnl[2048] == pytest.approx(2.0 - (-0.4 + 0.7 - 1.5), abs=2e-3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("case, message", [
+    ("model_truncated.txt", "parameter trim10_cell8_a is missing"),
+    ("model_garbled.txt", "model_garbled.txt:17: expected 'name value', got 'ladder_zout_ohm 5k'"),
+    ("model_unknown.txt", "unknown parameter ladder_weight_12"),
+])
+def test_bad_parameter_file_stops_the_model(tmp_path, case, message):
+    with pytest.raises(BenchError, match=message):
+        run_model(CASES / case, tmp_path)
+
+
+@needs_icarus
+def test_forced_trims_replace_the_search(tmp_path):
+    levels, _ = run_model(CASES / "model_preset.txt", tmp_path, force_trims=[0, 0, 0, 0])
+    assert np.array_equal(levels[:, 1], levels[:, 3])
+
+
+def test_missing_block_parameter_fails(tmp_path):
+    values = preset_values()
+    del values["trim9_half_a"]
+    with pytest.raises(BenchError, match="no value for trim9_half_a"):
+        write_parameters(tmp_path / "parameters.txt", values)
+
+
+def test_complete_parameters_are_written_in_table_order(tmp_path):
+    path = tmp_path / "parameters.txt"
+    write_parameters(path, preset_values())
+    names = [line.split()[0] for line in path.read_text().splitlines()]
+    assert names == parameter_names()
+
+
+def test_failed_measure_fails():
+    with pytest.raises(BenchError, match="judge1p .* failed!"):
+        read_figures((CASES / "spice_failed_measure.log").read_text(), "spice_failed_measure.log")
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(BenchError, match="Transient op started"):
+        read_figures((CASES / "spice_transient_op.log").read_text(), "spice_transient_op.log")
+
+
+def test_figure_without_value_is_missing(tmp_path):
+    figures = read_figures((CASES / "spice_no_value.log").read_text(), "spice_no_value.log")
+    assert "trim11_cell1_a" not in figures and figures["trim11_cell2_a"] == pytest.approx(2.28618e-8)
+    values = preset_values()
+    del values["trim11_cell1_a"]
+    values.update(figures)
+    with pytest.raises(BenchError, match="trim11_cell1_a"):
+        write_parameters(tmp_path / "parameters.txt", values)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        read_figures("ladder_zout_ohm = 5k\n", "log")
+    with pytest.raises(BenchError, match="not finite"):
+        read_figures("ladder_zout_ohm = nan\n", "log")
+
+
+@pytest.mark.parametrize("values, worst, ok", [
+    ([0.1, -0.3, 0.2, 0.25], -0.3, True),
+    ([-0.1, 0.3, -0.2, -0.25], 0.3, True),
+    ([0.5, -0.2, 0.0, 0.1], 0.5, True),
+    ([0.1, 0.2, -0.51, 0.3], -0.51, False),
+])
+def test_msb_dnl_signed_worst(values, worst, ok):
+    dnl = np.zeros(4096)
+    dnl[[256, 512, 1024, 2048]] = values
+    found, per_bit, within = msb_dnl(dnl)
+    assert found == worst and within == ok
+    assert list(per_bit) == values
+
+
+def test_clipped_counts_both_ends():
+    assert clipped([-16, 0, 15, 14]) == 2
+    assert clipped([-15, 0, 1, 14]) == 0
