@@ -211,6 +211,8 @@ cap_mim_m3_1 capacitors lie between metal 3 and metal 4, so they can sit above o
 Curves
 ------
 
+.. include:: plots/linearity.rst
+
 .. include:: plots/calibration.rst
 
 .. include:: plots/step.rst
