@@ -148,10 +148,12 @@ characterise a shorter wait.
 Electrical characteristics
 --------------------------
 
-The figures are simulated at three corners. Every run feeds VREF through the largest source
-impedance that the pin allows, IBIAS from a current source with 10 Mohm and 1 pF in parallel, and
-CLK as a 0 to VDD pulse with 10 ns edges through 200 ohm, and loads VOUT as the pin table gives.
-Mismatch samples use fixed seeds.
+The IP operates from -40 C to 125 C. The figures are simulated at three corners, which take the
+ends of the supply and temperature ranges with the passives skewed along with the transistors.
+The opposite skews are recorded in the Crossings document. Every run feeds VREF through the
+largest source impedance that the pin allows, IBIAS from a current source with 10 Mohm and 1 pF in
+parallel, and CLK as a 0 to VDD pulse with 10 ns edges through 200 ohm, and loads VOUT as the pin
+table gives. Mismatch samples use fixed seeds.
 
 .. list-table:: Corners
    :header-rows: 1
