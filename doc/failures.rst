@@ -272,3 +272,16 @@ Hold slack read from the wrong path group
 Icarus limits in the bench
    Icarus 13 supports neither ``inside`` nor unpacked array arguments to tasks, so the bench was
    rewritten without both.
+
+Datasheet curves
+----------------
+
+Last trim decision missing from the calibration curve
+   The calibration curve first took each bit's code from its last judge state. The last decision
+   of a search only shows once that bit is next switched on, so bit 8 ended at +1 against the
+   logged 0. The decoder now combines the low bits (seen while the bit is on) with the sign (seen
+   while it is off), and the plot fails if its final codes differ from the codes that the run logs.
+
+Start cycle read as code -16
+   In the start cycle no MSB is on, and the 16-cell of bit 8, steered in offset binary, read as a
+   negative sign. That cycle is now counted as part of bit 8's search.
