@@ -63,6 +63,30 @@ difference is the same t steps, so the codes found serve normal operation on bot
 BLANK opens the comparator's input gate for the first half cycle of a bit's first decision, which
 keeps the glitch of the ladder's step into the judge code out of the filter.
 
+## Model and logic checks
+
+The real-number model in `model/` (equations and parameters in `doc/model.rst`) runs the
+sequencer's own RTL against the ladder as 13 leg weights and the transimpedances of its nodes, the
+four trims as unit currents, the buffer as its DC transfer at either gain and the comparator as a
+static error with decision noise drawn per decision from a fixed seed. The model bench simulates
+each of those blocks at the corner and mismatch sample of its run (the ladder from its extracted
+layout), then calibrates the model and sweeps all 4096 codes on both spans. The agree bench runs
+one mismatch draw on transistors, calibration included, and in the model from a netlist with the
+same instances in the same order, and compares the MSB-transition DNL at the transistor run's trim
+codes.
+
+The sequencer has a self-checking bench in Icarus (`benches/sequencer_bench.sv`) against the
+model's analog part with preset bit errors: errors of both signs, at both ends of the trim range
+(-8 and +7.5 LSB) and beyond it (10 LSB), trials that cross zero, 24 uV of decision noise, a reset
+in the middle of calibration, CODE changing during calibration and SPAN toggled after DONE. Each
+case prints its own result. The reset test (`benches/sequencer_reset.sv`) holds every input but
+the reset at X from power-up and counts unknown outputs after reset. `flow/run.sh` runs the stock
+OpenROAD flow on the sequencer (sky130hd, 500 kHz, slow and fast libraries, 5 % derate early and
+late); Yosys reads the RTL through its built-in slang frontend, and the flow's LVS step is not run
+because it fails as installed.
+
+The datasheet is `doc/datasheet.rst`.
+
 ## Results
 
 Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 (the
@@ -167,6 +191,10 @@ Two commands do all of the set-up on a fresh machine (they install the Python pa
 | `make crossings` | each block's shortest bench at the eight crossings of `crossings/farspan_crossings.toml`, outside CI; writes `doc/crossings_figures.rst` |
 | `make tables` | the gm/ID and inverter delay tables in `build/tables` from ngspice sweeps of the kit's devices |
 | `make rtl` | compiles the sequencer for the whole-circuit bench |
+| `make model` | compiles the real-number model around the sequencer |
+| `make plots` | the datasheet's curves in `doc/plots/`, each from its own run at tt, outside CI |
+| `make datasheet` | `doc/datasheet_table.rst` and `doc/datasheet_area.rst` from the runs of `make signoff` |
+| `bash flow/run.sh` | the stock OpenROAD flow on the sequencer, into `build/flow` |
 
 ## Layout of the repository
 
@@ -175,9 +203,11 @@ Two commands do all of the set-up on a fresh machine (they install the Python pa
 | `spice/` | one hand-written subcircuit a block, and `farspan_core`, which connects them |
 | `layout/` | the gdstk script that draws `farspan_ladder`, and the script of its picture |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model of the analog blocks and its top level around the sequencer |
+| `flow/` | the stock OpenROAD flow's settings, constraints and figure script for the sequencer |
 | `benches/` | ngspice decks, one a bench, and the d_cosim wrapper of the whole-circuit bench |
-| `python/farspan/` | the gm/ID tables, the INL and DNL extractor and the crossing tables |
+| `python/farspan/` | the gm/ID tables, the INL and DNL extractor, the model and agree benches, the crossing tables and the datasheet's generators |
 | `tests/` | tests of the measurement code, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the crossing corners, a configuration that CI does not run |
-| `doc/` | the design review, the failure log, the crossings and the ladder's picture |
+| `doc/` | the datasheet and its curves, the model, the design review, the failure log and the crossings |
