@@ -4,17 +4,23 @@ FarSpanRefDac ladder weights and trim-node transfers for the model, dc
 * sources converge in a few iterations where the drivers take thirty.
 
 vdd vdd 0 {vdd}
-vrefs vrefs 0 0.5
-rref vrefs vref 0.1
-rrefn vrefn 0 0.1
 
-* the reference trunks of farspan_core
-rtrunkref vref vref_star sky130_fd_pr__res_generic_m4 w=25 l=12
-rtrunkrefn vrefn vrefn_star sky130_fd_pr__res_generic_m4 w=25 l=12
+* ideal rails at the ladder's pins; the model adds the rails' resistance itself
+vref vref 0 0.5
+vrefn vrefn 0 0
 
-* One sweep sets every state: step 0 has every leg at vrefn, steps 1 to
-* 13 turn on legs 0 to 11 and the terminating leg alone, steps 14 to 17 drive 1 uA into N8, N9,
-* N10 and OUT.
+* the rails apart: the reference's 0.1 ohm and farspan_core's met4 trunk, each under a test current
+vrailp railp0 0 0
+rrailp railp0 railp1 0.1
+rtrunkp railp1 railp2 sky130_fd_pr__res_generic_m4 w=25 l=12
+irailp railp2 0 1m
+vrailn railn0 0 0
+rrailn railn0 railn1 0.1
+rtrunkn railn1 railn2 sky130_fd_pr__res_generic_m4 w=25 l=12
+irailn railn2 0 1m
+
+* One sweep sets every state: step 0 has every leg at vrefn, steps 1 to 13 turn on legs 0 to 11
+* and the terminating leg alone, steps 14 to 17 drive 1 uA into N8, N9, N10 and OUT.
 vsel sel 0 dc 0
 bh0 h0 0 v = {vdd} * (abs(v(sel) - 1) < 0.5)
 bl0 l0 0 v = {vdd} * (abs(v(sel) - 1) >= 0.5)
@@ -47,13 +53,19 @@ bi9 0 n9 i = 1u * (abs(v(sel) - 15) < 0.5)
 bi10 0 n10 i = 1u * (abs(v(sel) - 16) < 0.5)
 bi11 0 out i = 1u * (abs(v(sel) - 17) < 0.5)
 
-xl out n8 n9 n10 vref_star vrefn_star 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
+xl out n8 n9 n10 vref vrefn 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
 
 .options reltol=1e-6 vntol=1e-10 abstol=1e-14
 
 .control
 set num_threads=1
 dc vsel 0 17 1
+
+* rails
+let rail = -v(railp2)[0] / 1m
+echo "ladder_rail_ref_ohm = $&rail"
+let rail = -v(railn2)[0] / 1m
+echo "ladder_rail_gnd_ohm = $&rail"
 
 * legs
 let base = v(out)[0]

@@ -15,6 +15,7 @@ module farspan_analog (
   real vref;
   real ladder_offset;
   real weight [13];
+  real rail_ref, rail_gnd;
   real zout;
   real ratio [8:10];
   real trim_off [8:11];
@@ -29,37 +30,104 @@ module farspan_analog (
   // trim cells in the order of the sequencer's bits {half, c16, c8, c4, c2, c1}
   localparam int HALF = 5;
 
-  // ladder: superposition of the leg weights and the trim currents through their transimpedances
+  // Ladder. With ideal rails its output is the sum of the weights of the legs at VREF, plus the trim
+  // currents through their transimpedances. The current that the legs at VREF draw, span * G, drops
+  // across both rails and lowers the span for every leg at once, which no sum of single-leg weights
+  // can hold. G comes from the nominal ladder with units of zout.
   real zin [8:11];
   real trim_table [8:11][64];
   real low_table [64];
   real high_table [64];
+  real admittance [13][13];
+  real pair_low [64];
+  real pair_high [64];
+  real across [64][64];
+  real term_low [64];
+  real term_high [64];
+
+  function automatic real conductance(input logic [11:0] code, input logic terminating);
+    return pair_low[code[5:0]] + pair_high[code[11:6]] + across[code[5:0]][code[11:6]]
+           + (terminating ? admittance[12][12] + term_low[code[5:0]] + term_high[code[11:6]] : 0.0);
+  endfunction
 
   function automatic real ladder(input logic [11:0] code, input logic terminating,
                                  input logic [5:0] t8, t9, t10, t11);
-    return ladder_offset + vref * (low_table[code[5:0]] + high_table[code[11:6]]
-                                   + (terminating ? weight[12] : 0.0))
+    real share, drawn, span;
+    share = low_table[code[5:0]] + high_table[code[11:6]] + (terminating ? weight[12] : 0.0);
+    drawn = conductance(code, terminating);
+    span = vref / (1.0 + (rail_ref + rail_gnd) * drawn);
+    return ladder_offset + rail_gnd * drawn * span + share * span
            + zin[8] * trim_table[8][t8] + zin[9] * trim_table[9][t9]
            + zin[10] * trim_table[10][t10] + zin[11] * trim_table[11][t11];
   endfunction
 
+  // Current out of each leg's source per volt on one leg's source, all others at zero, in the
+  // nominal ladder: legs of 2 zout at nodes 0 to 11 (the terminating leg, index 12, at node 0),
+  // zout between nodes. Each column is one tridiagonal solve.
+  task automatic admittances();
+    real leg, series, pivot;
+    real diagonal [12];
+    real upper [12];
+    real rhs [12];
+    real node [12];
+    leg = 1.0 / (2.0 * zout);
+    series = 1.0 / zout;
+    for (int j = 0; j < 13; j++) begin
+      for (int k = 0; k < 12; k++) begin
+        diagonal[k] = leg * (k == 0 ? 2.0 : 1.0) + series * ((k > 0 ? 1.0 : 0.0) + (k < 11 ? 1.0 : 0.0));
+        rhs[k] = (k == j || (k == 0 && j == 12)) ? leg : 0.0;
+      end
+      upper[0] = -series / diagonal[0];
+      rhs[0] = rhs[0] / diagonal[0];
+      for (int k = 1; k < 12; k++) begin
+        pivot = diagonal[k] + series * upper[k - 1];
+        upper[k] = -series / pivot;
+        rhs[k] = (rhs[k] + series * rhs[k - 1]) / pivot;
+      end
+      node[11] = rhs[11];
+      for (int k = 10; k >= 0; k--) node[k] = rhs[k] - upper[k] * node[k + 1];
+      for (int i = 0; i < 13; i++) admittance[i][j] = leg * ((i == j ? 1.0 : 0.0) - node[i == 12 ? 0 : i]);
+    end
+  endtask
+
   // tables of the sums above, so that an input change costs a few lookups
   task automatic tabulate();
+    real rows [6][64];
     zin[11] = zout;
     for (int k = 10; k >= 8; k--) zin[k] = zin[k + 1] * ratio[k];
+    admittances();
     for (int pattern = 0; pattern < 64; pattern++) begin
       low_table[pattern] = 0.0;
       high_table[pattern] = 0.0;
-      for (int k = 0; k < 6; k++)
-        if (pattern[k]) begin
-          low_table[pattern] += weight[k];
-          high_table[pattern] += weight[k + 6];
+      pair_low[pattern] = 0.0;
+      pair_high[pattern] = 0.0;
+      term_low[pattern] = 0.0;
+      term_high[pattern] = 0.0;
+      for (int i = 0; i < 6; i++) begin
+        rows[i][pattern] = 0.0;
+        for (int j = 0; j < 6; j++) if (pattern[j]) rows[i][pattern] += 2.0 * admittance[i][j + 6];
+        if (pattern[i]) begin
+          low_table[pattern] += weight[i];
+          high_table[pattern] += weight[i + 6];
+          term_low[pattern] += 2.0 * admittance[12][i];
+          term_high[pattern] += 2.0 * admittance[12][i + 6];
+          for (int j = 0; j < 6; j++)
+            if (pattern[j]) begin
+              pair_low[pattern] += admittance[i][j];
+              pair_high[pattern] += admittance[i + 6][j + 6];
+            end
         end
+      end
       for (int node = 8; node <= 11; node++) begin
         trim_table[node][pattern] = trim_off[node];
         for (int c = 0; c < 6; c++) if (pattern[c]) trim_table[node][pattern] += trim_cell[node][c];
       end
     end
+    for (int low = 0; low < 64; low++)
+      for (int high = 0; high < 64; high++) begin
+        across[low][high] = 0.0;
+        for (int i = 0; i < 6; i++) if (low[i]) across[low][high] += rows[i][high];
+      end
   endtask
 
   // buffer: chord through its end points plus the deviation, linear between quarter points
@@ -155,6 +223,8 @@ module farspan_analog (
     ladder_offset = take("ladder_offset_v");
     for (int k = 0; k < 12; k++) weight[k] = take($sformatf("ladder_weight_%0d", k));
     weight[12] = take("ladder_weight_t");
+    rail_ref = take("ladder_rail_ref_ohm");
+    rail_gnd = take("ladder_rail_gnd_ohm");
     zout = take("ladder_zout_ohm");
     for (int k = 8; k <= 10; k++) ratio[k] = take($sformatf("ladder_ratio_%0d", k));
     for (int node = 8; node <= 11; node++) begin

@@ -38,7 +38,7 @@ def test_preset_errors_give_known_trims_and_dnl(tmp_path):
 @needs_icarus
 @pytest.mark.parametrize("case, message", [
     ("model_truncated.txt", "parameter trim10_cell8_a is missing"),
-    ("model_garbled.txt", "model_garbled.txt:17: expected 'name value', got 'ladder_zout_ohm 5k'"),
+    ("model_garbled.txt", "model_garbled.txt:19: expected 'name value', got 'ladder_zout_ohm 5k'"),
     ("model_unknown.txt", "unknown parameter ladder_weight_12"),
 ])
 def test_bad_parameter_file_stops_the_model(tmp_path, case, message):

@@ -43,6 +43,7 @@ def parameter_names():
     """Every parameter of farspan_analog, in the order of its parameter table."""
     names = ["vref_v", "ladder_offset_v"]
     names += [f"ladder_weight_{k}" for k in range(12)] + ["ladder_weight_t"]
+    names += ["ladder_rail_ref_ohm", "ladder_rail_gnd_ohm"]
     names += ["ladder_zout_ohm"] + [f"ladder_ratio_{k}" for k in (8, 9, 10)]
     for node in (8, 9, 10, 11):
         names.append(f"trim{node}_off_a")
@@ -88,37 +89,63 @@ def run_deck(text, path):
     return log.read_text()
 
 
-def operating_point(text):
-    """.nodeset line of every node voltage that an 'op' and 'print all' run printed."""
+def operating_point(text, nodes=None):
+    """.nodeset lines of the node voltages that an 'op' and 'print all' run printed.
+
+    nodes, a regular expression, keeps only the nodes that it matches in full.
+    """
     settings = []
     for line in text.splitlines():
         match = NODE_VOLTAGE.match(line)
-        if match and not match.group(1).startswith("m."):
+        if match and not match.group(1).startswith("m.") and (nodes is None or re.fullmatch(nodes, match.group(1))):
             settings.append(f"v({match.group(1)})={match.group(2)}")
     if not settings:
         raise BenchError("the operating point run printed no node voltage")
-    return ".nodeset " + " ".join(settings)
+    rows = [" ".join(settings[i:i + 8]) for i in range(0, len(settings), 8)]
+    return ".nodeset " + "\n+ ".join(rows)
 
 
-def simulate(deck, run_dir, header, netlist, settle=False):
-    """Runs a deck of benches/ with the corner's header and cells; returns its figures.
+def deck_text(deck, header, netlist, includes=None):
+    """A deck of benches/ with the corner's header and cells, its own includes made absolute.
+
+    includes maps an include of the deck, as written there, to the file that replaces it.
+    """
+    includes = includes or {}
+    source = ROOT / deck
+    title, body = source.read_text().split("\n", 1)
+    lines = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] in includes:
+            line = f".include {includes[words[1]]}"
+        elif len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {(source.parent / words[1]).resolve()}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
+
+
+def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=None, nodes=None):
+    """Runs a deck of benches/ at the corner and sample; returns its figures.
 
     With settle, the circuit's operating point is solved first and given to the deck as .nodeset.
     Every operating point of the buffer's loop needs gmin stepping from scratch (about 0.1 s with
-    the comparator), and with a .nodeset they converge directly, to the same solution.
+    the comparator), and with a .nodeset they converge directly, to the same solution. nodes
+    limits the .nodeset to the nodes that it matches, because in a large circuit each .nodeset
+    slows every matrix load. Lines in extra go at the end of the control section, and includes
+    replaces includes of the deck.
     """
-    template = (ROOT / deck).read_text()
-    title, body = template.split("\n", 1)
+    text = deck_text(deck, header, netlist, includes)
     name = Path(deck).stem
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    start, end = text.index("\n.control"), text.index("\n.endc")
     if settle:
-        start, end = text.index("\n.control"), text.index("\n.endc")
         first = text[:start] + "\n.control\nop\nprint all\n" + text[end:]
         first_path = run_dir / f"{name}_op.sp"
         first_log = run_deck(first, first_path)
         read_figures(first_log, first_path.with_suffix(".log"))
-        point = operating_point(first_log)
-        text = text[:start] + "\n" + point + text[start:]
+        text = text[:start] + "\n" + operating_point(first_log, nodes) + text[start:]
+        end = text.index("\n.endc")
+    if extra:
+        text = text[:end] + "\n" + "\n".join(extra) + text[end:]
     path = run_dir / f"{name}.sp"
     return read_figures(run_deck(text, path), path.with_suffix(".log"))
 

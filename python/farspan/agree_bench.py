@@ -1,0 +1,127 @@
+"""Agree bench: one mismatch draw on transistors and in the model, compared at the MSB transitions."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from farspan.model_bench import (MSB_CODES, ROOT, SPICEINIT, VREF, BenchError, msb_dnl, parameter_names,
+                                 run_model, simulate, transfer, write_parameters)
+
+BITS = (8, 9, 10, 11)
+# the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
+SETTLED_NODES = r"vout|xcore\.(inm|ibuf|icmp|rt)|xcore\.(xbuffer|xbias|xfeedback)\.[a-z0-9_]+"
+LADDER_RESISTOR = re.compile(r"^(x\S+)\s+.*\bsky130_fd_pr__res_high_po\w*", re.IGNORECASE)
+
+
+def ladder_segment(netlist):
+    """Name of the first res_high_po segment in the ladder's netlist, lower case as ngspice has it."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "farspan_ladder"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and LADDER_RESISTOR.match(line):
+            return words[0].lower()
+    raise BenchError(f"{netlist} holds no res_high_po segment in farspan_ladder")
+
+
+def segment_probe(segment, figure):
+    """Control lines that print the segment's resistance, head and body, under the figure's name."""
+    path = f"xcore.xladder.{segment}.x0"
+    return [f"let segment = @r.{path}.rbody[resistance] + @r.{path}.rhead[resistance]",
+            f'echo "{figure} = $&segment"']
+
+
+def probed_core(path):
+    """farspan_core with its instances in the same order, the ladder's gates and the buffer's input
+    moved to probe nets. Only node names change, so the mismatch draw is the same."""
+    text = (ROOT / "spice/farspan_core.spice").read_text()
+    lines = text.splitlines()
+    ladder = [i for i, line in enumerate(lines) if line.split()[:1] == ["xladder"]]
+    buffer = [i for i, line in enumerate(lines) if line.split()[:1] == ["xbuffer"]]
+    if len(ladder) != 1 or len(buffer) != 1:
+        raise BenchError("farspan_core must hold one xladder and one xbuffer line")
+    words = lines[ladder[0]].split()
+    gates = words[8:-1]
+    if len(gates) != 26:
+        raise BenchError(f"xladder has {len(gates)} gate nets, not 26")
+    words[8:-1] = [f"probe_{gate.lower()}" for gate in gates]
+    lines[ladder[0]] = " ".join(words)
+    words = lines[buffer[0]].split()
+    words[1] = "probe_in"
+    lines[buffer[0]] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def transistor_results(figures):
+    """DNL at the four transitions and the trim codes of the whole bench's log."""
+    try:
+        dnl = [figures[f"dnl_bit{bit}_lsb"] for bit in BITS]
+        trims = [int(figures[f"trim_bit{bit}_steps"]) for bit in BITS]
+    except KeyError as missing:
+        raise BenchError(f"the transistor run printed no {missing.args[0]}") from None
+    return np.array(dnl), np.array(trims)
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    segment = ladder_segment(netlist)
+
+    # transistors: the whole bench's deck, calibration included
+    whole = simulate("benches/whole.sp", run_dir, header, netlist,
+                     extra=segment_probe(segment, "unit_ohm_transistor"))
+    transistor_dnl, transistor_trims = transistor_results(whole)
+
+    # model inputs from the same instances, with the logic from sources
+    core = probed_core(run_dir / "farspan_core_probed.spice")
+    inputs = simulate("benches/agree_model.sp", run_dir, header, netlist, settle=True,
+                      extra=segment_probe(segment, "unit_ohm_model"),
+                      includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES)
+    values = {name: value for name, value in inputs.items() if name in parameter_names()}
+    values.update({"vref_v": VREF, "comparator_static_v": 0.0, "comparator_noise_v": 0.0, "seed": 0})
+    parameters = run_dir / "model_parameters.txt"
+    write_parameters(parameters, values)
+
+    # the model at the transistor run's trim codes, then with its own search
+    forced_dir, own_dir = run_dir / "forced", run_dir / "own"
+    forced_dir.mkdir(exist_ok=True)
+    own_dir.mkdir(exist_ok=True)
+    levels, _ = run_model(parameters, forced_dir, force_trims=transistor_trims)
+    _, _, dnl = transfer(levels[:, 0].astype(int), levels[:, 1])
+    _, model_dnl, _ = msb_dnl(dnl)
+    _, own_trims = run_model(parameters, own_dir)
+
+    difference = model_dnl - transistor_dnl
+    print(f"unit_ohm_transistor = {whole['unit_ohm_transistor']:.6f}")
+    print(f"unit_ohm_model = {inputs['unit_ohm_model']:.6f}")
+    print(f"note: unit_ohm is ladder resistor {segment}, one segment of a unit, head and body")
+    for bit, code, ours, theirs in zip(BITS, MSB_CODES, model_dnl, transistor_dnl):
+        print(f"dnl_code{code}_model_lsb = {ours:.4f}")
+        print(f"dnl_code{code}_transistor_lsb = {theirs:.4f}")
+    for bit, ours, theirs in zip(BITS, own_trims, transistor_trims):
+        print(f"trim_bit{bit}_model_steps = {ours}")
+        print(f"trim_bit{bit}_transistor_steps = {theirs}")
+    print(f"dnl_diff_lsb = {np.max(np.abs(difference)):.4f}")
+    print(f"trim_code_diff = {int(np.max(np.abs(own_trims - transistor_trims)))}")
+    print("note: transistor figures from the whole circuit with the extracted ladder; the model runs "
+          "noiseless with an ideal comparator, at the transistor run's trim codes")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"agree bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
