@@ -226,6 +226,7 @@ module farspan_analog (
     rail_ref = take("ladder_rail_ref_ohm");
     rail_gnd = take("ladder_rail_gnd_ohm");
     zout = take("ladder_zout_ohm");
+    if (!(zout > 0.0)) $fatal(1, "%s: ladder_zout_ohm must be positive", path);
     for (int k = 8; k <= 10; k++) ratio[k] = take($sformatf("ladder_ratio_%0d", k));
     for (int node = 8; node <= 11; node++) begin
       trim_off[node] = take($sformatf("trim%0d_off_a", node));
