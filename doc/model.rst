@@ -251,6 +251,53 @@ that the transistor run found.
    * - ``unit_ohm_transistor``, ``unit_ohm_model``
      - one 10 kohm segment of a ladder unit, head and body, from each side
 
+Results
+-------
+
+``signoff sim signoff/farspan.toml model --corner tt --samples 200 -j 3`` on the sources of the
+commit that added this section, with the extracted ladder and the other blocks as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 200 draws at tt
+     - Worst
+     - Row
+   * - ``inl_lsb``
+     - +0.551 LSB (one draw beyond 0.5 LSB)
+     - inl_model met, inl_model_stretch missed by one draw
+   * - ``inl_0v5_lsb``
+     - +0.531 LSB
+     -
+   * - ``inl_uncal_lsb``
+     - -1.316 LSB
+     - reported
+   * - ``dnl_msb_lsb``
+     - -0.426 LSB
+     -
+   * - ``dnl_msb_ok``
+     - mean 1.000 (no draw beyond 0.5 LSB)
+     - dnl_msb_yield met
+   * - ``trim_clipped``
+     - 0 in every draw
+     -
+
+A draw took 10.0 s of CPU on average (6.6 to 12.9 s, three draws side by side), and the 200 draws
+took 12 min of wall time on three cores. Three draws each at ss_cold and ff_hot gave INL after
+calibration within -0.388 and +0.295 LSB, the 0.5 V span within -0.437 and +0.285 LSB, MSB DNL
+within -0.277 and +0.256 LSB, and decision noise of 17.8 to 17.9 uV and 25.8 to 25.9 uV.
+
+The agree bench was run by hand on the first two mismatch samples at tt (6.3 min each, of which
+the whole circuit took about 4.8 min). Both sides printed the same ladder resistor, 10022.1 and
+10005.6 ohm. The MSB DNL agreed within 0.058 LSB and 0.061 LSB. The model's own search ended up
+to 2 and 4 steps away from the transistors' codes, because the transistor run's decisions near
+the edge of the search window differ from an ideal comparator by a few hundredths of an LSB, and a
+step in a lower bit carries into the higher bits.
+
+The planted fault ``tests/faults/trim_cell4_at_cell8_size.patch``, run on a copy with six draws at
+tt, moved ``inl_lsb`` to between -1.919 and +0.258 LSB (four draws beyond 1 LSB, against -0.244
+to +0.322 LSB without it) and the mean of ``dnl_msb_ok`` to 0.17, so inl_model catches it.
+
 What the model leaves out
 -------------------------
 
