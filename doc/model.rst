@@ -249,7 +249,8 @@ that the transistor run found.
    * - ``trim_code_diff``
      - largest difference in steps between the model's own trim codes and the transistors'
    * - ``unit_ohm_transistor``, ``unit_ohm_model``
-     - one 10 kohm segment of a ladder unit, head and body, from each side
+     - one 10 kohm segment of a ladder unit, head and body, from each side (ngspice's value before
+       its temperature correction, the same on both sides for the same draw)
 
 Results
 -------

@@ -107,7 +107,7 @@ def main():
     print(f"unit_ohm_transistor = {whole['unit_ohm_transistor']:.6f}")
     print(f"unit_ohm_model = {inputs['unit_ohm_model']:.6f}")
     print(f"note: unit_ohm is ladder resistor {segment}, one segment of a unit, head and body")
-    for bit, code, ours, theirs in zip(BITS, MSB_CODES, model_dnl, transistor_dnl):
+    for code, ours, theirs in zip(MSB_CODES, model_dnl, transistor_dnl):
         print(f"dnl_code{code}_model_lsb = {ours:.4f}")
         print(f"dnl_code{code}_transistor_lsb = {theirs:.4f}")
     for bit, ours, theirs in zip(BITS, own_trims, transistor_trims):
