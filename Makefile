@@ -66,7 +66,7 @@ crossings: build/.setup all
 		--corners $(CROSSING_CORNERS) --command "$(CROSSING_COMMAND)" --out doc/crossings_figures.rst
 
 # datasheet curves, outside CI: each bench once at tt, then its plot from the run's own files
-PLOT_MODEL = $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 200 -j 2 --out build/plots/model
+PLOT_MODEL = $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 200 -j $(JOBS) --out build/plots/model
 PLOT_WHOLE = $(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0 --out build/plots/whole
 PLOT_NOISE = $(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise
 PLOT_STEP = $(SIGNOFF) sim $(CONFIG) step --corner tt --samples 0 --out build/plots/step
