@@ -285,3 +285,44 @@ Last trim decision missing from the calibration curve
 Start cycle read as code -16
    In the start cycle no MSB is on, and the 16-cell of bit 8, steered in offset binary, read as a
    negative sign. That cycle is now counted as part of bit 8's search.
+
+Model
+-----
+
+Reference rail drop counted once a leg
+   The first agree draw gave a DNL difference of 0.39 LSB. The model summed single-leg weights
+   measured through the 0.122 ohm reference rails, which counts the rail drop once for each leg
+   (about 0.033 LSB a leg). The weights are now measured with ideal rails, and the model lowers
+   the span by the current that the legs at VREF draw through the rails' resistance. The same draw
+   then agreed within 0.058 LSB.
+
+Icarus limits in the model
+   Icarus 13 miscompiles ``case`` on strings, has no associative arrays and takes ``cross`` as a
+   keyword. Parameters are found by a linear search over a string array.
+
+Slow model run
+   Evaluating the ladder's sums on every input change cost 3.6 s a run. Tables built when the
+   parameters are loaded brought it to 0.6 s.
+
+Gmin stepping in the comparator's short deck
+   Every operating point with the buffer's loop needed gmin stepping (650 to 1000 iterations), so
+   the deck took 7 s. A first run finds the operating point, and the deck then starts from it as a
+   ``.nodeset``; same figures in 4.6 s, buffer transfer included.
+
+Trim sweep with the bias
+   With farspan_bias in the deck every DC sweep point needed gmin stepping (32 s beside the
+   extracted ladder). The trims now have their own deck with two operating points, and each cell's
+   current is read from its steering switch.
+
+Nodesets on the whole circuit
+   Each ``.nodeset`` slows every matrix load (0.28 s a load with 570 of them in the agree deck).
+   They are limited to the buffer, bias and feedback nodes.
+
+Leg drivers at DC
+   The drivers' latch took about 30 Newton iterations for each sweep point. The agree deck drives
+   the leg gates from sources at the probe nets.
+
+First model fault not seen
+   The 8 cell at the 4 cell's size passed six draws. The trims then needed only positive
+   corrections, and that gap lies between codes -1 and 0. The planted fault gives the 4 cell the 8
+   cell's size, which opens gaps between codes 3 and 4 and between -5 and -4.
