@@ -1,14 +1,13 @@
 """Agree bench: one mismatch draw on transistors and in the model, compared at the MSB transitions."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from farspan.model_bench import (MSB_CODES, ROOT, SPICEINIT, VREF, BenchError, msb_dnl, parameter_names,
-                                 run_model, simulate, transfer, write_parameters)
+from farspan.model_bench import (MSB_CODES, ROOT, VREF, BenchError, msb_dnl, parameter_names, run_model,
+                                 signoff_run, simulate, transfer, write_parameters)
 
 BITS = (8, 9, 10, 11)
 # the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
@@ -70,13 +69,7 @@ def transistor_results(figures):
 
 
 def main():
-    try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    run_dir, header, netlist = signoff_run()
     segment = ladder_segment(netlist)
 
     # transistors: the whole bench's deck, calibration included

@@ -226,16 +226,22 @@ def write_results(run_dir, levels, trims):
     }
 
 
-def main():
-    start = time.process_time()
+def signoff_run():
+    """Run folder, model header and netlist that signoff gives a command bench, with the run's .spiceinit."""
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
+    return run_dir, header, netlist
+
+
+def main():
+    start = time.process_time()
+    run_dir, header, netlist = signoff_run()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     values = {"vref_v": VREF, "seed": seed}
     figures = {}
