@@ -166,3 +166,12 @@ def test_rows_of_a_second_configuration_carry_its_name(tmp_path):
     assert "noise" in table and "other:noise" in table
     # the pending rows are keyed by the first configuration's name only
     assert table["other:decision_noise"][-1] == "missed"
+
+
+def test_drawn_area_holds_at_every_corner(tmp_path):
+    out = tmp_path / "table.rst"
+    assert generate(CASE, out) == 0
+    second = out.read_text().split(".. list-table:: Rows reported without a limit")[1]
+    area = rows_of(second)["ladder_area"]
+    assert area[3] == area[4] == area[5]
+    assert area[3].replace(",", "").startswith("16376")

@@ -32,6 +32,7 @@ SOURCES = {
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+)|, mean of (?P<count>\d+) samples)?$")
+LAYOUT_PLACE = "the bounding box of "
 STATUS = re.compile(r"^(?P<state>met|missed|measured|not measured)(?: on the (?P<netlist>[a-z ]+?))?"
                     r"(?P<stretch> \(stretch\))?$")
 
@@ -136,6 +137,12 @@ def read_values(path, rows, corners):
             row = rows[name]
             if unit != row.unit:
                 raise DatasheetError(f"{where}: unit {unit!r} where row {name} has {row.unit!r}")
+            # a drawn cell's size holds at every corner
+            if place.startswith(LAYOUT_PLACE) and name in rows and row.figure.startswith(place[len(LAYOUT_PLACE):] + "."):
+                if row.nominal:
+                    raise DatasheetError(f"{where}: a second value of {name}")
+                row.nominal.update({corner: number(value, where) for corner in corners})
+                continue
             match = WHERE.match(place)
             if not match or match["corner"] not in corners:
                 raise DatasheetError(f"{where}: can't read the corner of {place!r}")

@@ -59,3 +59,10 @@ figure = "whole.gain_error_pct"
 unit = "%"
 samples = 2
 stretch = true
+
+[[spec]]
+name = "ladder_area"
+about = "Area of the drawn ladder and switches"
+figure = "farspan_ladder.area_um2"
+unit = "um2"
+stretch = true

@@ -89,12 +89,14 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 (the
-`signoff run signoff/farspan.toml` and `signoff run signoff/ladder.toml` that it makes, with the
-sources of the commit that added this table). The ladder is simulated from its extracted layout
-(capacitance only) in every bench that contains it: whole, ladder, step and noise. The buffer,
-feedback network, bias, trims, drivers and comparator are schematics. One LSB is 244 uV on the
-1.0 V span and 122 uV on the 0.5 V span.
+Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 on commit
+2c9ed5a (the `signoff run signoff/farspan.toml` and `signoff run signoff/ladder.toml` that it
+makes). The transistor figures are the same as in the two clean-clone runs before it. The ladder is
+simulated from its extracted layout (capacitance only) in every bench that contains it: whole,
+agree, ladder, step and noise, and in the model bench's ladder deck. The buffer, feedback network,
+bias, trims, drivers and comparator are schematics. One LSB is 244 uV on the 1.0 V span and 122 uV
+on the 0.5 V span. The datasheet's characteristics table (`doc/datasheet.rst`) is generated from
+the same run by `make datasheet`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -125,12 +127,36 @@ feedback network, bias, trims, drivers and comparator are schematics. One LSB is
 | Half cell (half_cell) | 0.25 +- 0.03 LSB | 0.249 | 0.251 | 0.248 | schematic | met |
 | Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.011 | 0.006 | 0.030 | schematic | met |
 | Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | schematic | met |
+| INL after calibration, 200 draws (inl_model) | within 1 LSB | -0.480 to +0.551 LSB | | | model | met |
+| INL after calibration, 4 draws a corner (inl_model_corners) | within 1 LSB | | -0.266 to +0.295 | -0.388 to +0.358 | model | met |
+| INL within 0.5 LSB, 200 draws (inl_model_stretch) | within 0.5 LSB | 199 of 200 draws | | | model | stretch, missed by one draw |
+| MSB transitions within 0.5 LSB with decision noise (dnl_msb_yield) | mean at least 0.99 | 1.000 of 200 draws | | | model | met |
+| Model against transistors, MSB DNL, same draw (model_agreement) | at most 0.25 LSB | 0.058, 0.061 | | | model and extracted ladder | met |
+| Sequencer bench failures (sequencer_bench) | 0 | 0 of 8 cases | | | RTL in Icarus | met |
+| Unknown outputs after reset (sequencer_reset) | 0 | 0 | | | RTL in Icarus | met |
+| Routing violations of the stock flow (flow_routing) | 0 | 0 | | | sky130hd | met |
+| Setup slack, slow and fast libraries, 5 % derate (flow_setup) | at least 0 | 597.8 ns | | | sky130hd | met |
+| Hold slack, slow and fast libraries, 5 % derate (flow_hold) | at least 0 | 0.264 ns | | | sky130hd | met |
 
 `signoff/ladder.toml` ended SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, term_lsb on
 the ladder alone with its gates driven from 1 ns sources 1.003, 1.006 and 1.003 LSB at tt, ss_cold
 and ff_hot, and both entries of the layout fault caught. The drawn ladder is 499 x 328 um
 (163,761 um2, `doc/farspan_ladder.png`); the layout script prints a spread of 0.001 ohm
 (VREF) and 0.002 ohm (VREFN) between the MSB branches and at most 0.026 ohm shared on a rail.
+
+The model's 200 draws at tt give an INL before calibration of -1.316 to +1.310 LSB, an INL after
+calibration on the 0.5 V span of -0.500 to +0.531 LSB, MSB DNL with decision noise of -0.426 to
++0.374 LSB and no trim code at an end of its range. Its parameters at tt come with a decision
+noise of 20.7 to 21.2 uV and a comparator static error of -0.014 to +0.011 LSB from the model
+bench's short comparator deck, which leaves out the filter's lag after a trial step (the comparator
+bench's +0.018 LSB includes it). A draw took 6.1 to 13.5 s of CPU, 10.1 s on average. The agree
+bench printed the same ladder resistor from both netlists (10022.1 and 10005.6 ohm in the two
+draws); its trim codes differ from the transistor run's by up to 2 and 4 steps, because bit 9's
+residual lies near the edge of the search window (-0.24 and -0.27 LSB on transistors) and the
+difference carries into the codes of bits 10 and 11, while the DNL at the transistor run's codes
+agrees within 0.061 LSB. The stock flow placed 331 cells (3437 um2 of cells on a 7009 um2 die) and
+reports 3.60 uW at the slow corner and 5.32 uW at the fast corner with its default switching
+activity; it took 280 s. Both slacks are set by RST_N's recovery and removal checks.
 
 Reported without a limit: untrimmed output offset 3.1 and 4.4 mV and gain error -0.147 and
 -0.158 % in the two tt mismatch samples (-0.05 mV and -0.098 % at tt nominal), comparator input
@@ -146,21 +172,25 @@ attempts (`doc/failures.rst`). At 125 C the two samples of VOUT through the inpu
 two fast and hot crossings with high resistors) and the decision noise (25.1 uV at the slow and
 hot crossings) are open in `signoff/pending`.
 
-Times: `bash .ci/run` on a clean clone with eight cores took 12 min 55 s (775 s), 16 min 5 s
-(965 s) on the commit that added this table, and 16 min 23 s (983 s) after the whole bench's
-signed-worst change, each with the same figures. Both ended SIGNOFF PASS
-for the ladder and SIGNOFF OPEN for the specification, with every failing item in
-`signoff/pending`. Its seven whole-circuit runs took 199 to 229 s of transient each, side by side.
-One whole run at tt took 4 min 10 s (237 s of CPU) with KLU and the bench's tolerances, and
-14 min 8 s (760 s of CPU) with the sparse solver, the default relative tolerance, a truncation
-tolerance of 7 and a 50 ns step; both beside other jobs, with the same figures to five digits. A
-later run at tt with the same sources and figures took 4 min 53 s (290 s of CPU) on an otherwise
-idle machine, so the 5 minute aim is met with little margin.
+Times: `bash .ci/run` on a clean clone with eight cores took 18 min 14 s (1094 s) on commit
+2c9ed5a, with 861 s for the specification's rows and 50 s for its three planted faults. The run
+before it, with the model fault aimed at inl_model, took 38 min 33 s (2313 s), because that fault
+reran all 200 model draws on the two cores that signoff gives each fault (974 s); the fault now
+aims at inl_model_corners. The earlier clean-clone runs without the model took 13 to 16 minutes.
+One whole run at tt took 4 min 10 s (237 s of CPU) beside other jobs, and 4 min 53 s (290 s of
+CPU) on an otherwise idle machine, so the 5 minute aim is met with little margin.
 
 The planted circuit fault `tests/faults/half_cell_full_unit.patch` gives the half cell a full
 unit's sources and moved half_lsb to 0.50 LSB, so the half_cell row caught it. The planted layout
 fault `tests/faults/term_leg_on_next_node.patch` draws the terminating leg on the next ladder node;
-it fails LVS and moves term_lsb to 1.64 LSB.
+it fails LVS and moves term_lsb to 1.64 LSB. The planted model fault
+`tests/faults/trim_cell4_at_cell8_size.patch` gives each trim's 4 cell the 8 cell's sources, which
+leaves gaps of five steps between trim codes 3 and 4 and between -5 and -4; in a trial of four draws
+at each extreme corner the model's INL reached -1.833 LSB with four of the eight draws beyond
+1 LSB, and in the clean-clone run the inl_model_corners row caught it. The planted logic fault
+`tests/faults/sequencer_own_bit_twos_complement.patch` steers the bit under calibration in two's
+complement, so the held auto-zero level depends on the trial; the sequencer bench caught it with
+7 failures.
 
 ## Sign-off
 

@@ -8,3 +8,4 @@
 | MSB transitions within 0.5 LSB, model | at least 0.99 | 0.75 | count | tt, mean of 4 samples | 0.75 | 0.75 | missed on the schematic |
 | Decision noise, a .noise estimate | at most 24 | 25.6 | uV | ff_hot | 17.6 | 25.6 | missed on the schematic |
 | Gain error, untrimmed | no limit | -0.147 | % | tt sample 1 | -0.147 | 0.05 | measured on the schematic (stretch) |
+| Area of the drawn ladder and switches | no limit | 1.6376e+05 | um2 | the bounding box of farspan_ladder | 1.6376e+05 | 1.6376e+05 | measured (stretch) |
