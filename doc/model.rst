@@ -293,11 +293,15 @@ the whole circuit took about 4.8 min). Both sides printed the same ladder resist
 10005.6 ohm. The MSB DNL agreed within 0.058 LSB and 0.061 LSB. The model's own search ended up
 to 2 and 4 steps away from the transistors' codes, because the transistor run's decisions near
 the edge of the search window differ from an ideal comparator by a few hundredths of an LSB, and a
-step in a lower bit carries into the higher bits.
+step in a lower bit carries into the higher bits. The agree bench in the clean-clone run of commit
+2c9ed5a gave the same figures.
 
 The planted fault ``tests/faults/trim_cell4_at_cell8_size.patch``, run on a copy with six draws at
 tt, moved ``inl_lsb`` to between -1.919 and +0.258 LSB (four draws beyond 1 LSB, against -0.244
-to +0.322 LSB without it) and the mean of ``dnl_msb_ok`` to 0.17, so inl_model catches it.
+to +0.322 LSB without it) and the mean of ``dnl_msb_ok`` to 0.17. Its fault entry aims at
+inl_model_corners (four draws at ss_cold and at ff_hot), because signoff reruns a fault's row on
+two cores and the 200 draws of inl_model then took 974 s. In the clean-clone run of commit 2c9ed5a
+that row caught it with four of the eight draws beyond 1 LSB (-1.833 LSB at ss_cold sample 2).
 
 What the model leaves out
 -------------------------
