@@ -173,12 +173,15 @@ two fast and hot crossings with high resistors) and the decision noise (25.1 uV 
 hot crossings) are open in `signoff/pending`.
 
 Times: `bash .ci/run` on a clean clone with eight cores took 18 min 14 s (1094 s) on commit
-2c9ed5a, with 861 s for the specification's rows and 50 s for its three planted faults. The run
-before it, with the model fault aimed at inl_model, took 38 min 33 s (2313 s), because that fault
-reran all 200 model draws on the two cores that signoff gives each fault (974 s); the fault now
-aims at inl_model_corners. The earlier clean-clone runs without the model took 13 to 16 minutes.
-One whole run at tt took 4 min 10 s (237 s of CPU) beside other jobs, and 4 min 53 s (290 s of
-CPU) on an otherwise idle machine, so the 5 minute aim is met with little margin.
+2c9ed5a, with 861 s for the specification's rows and 50 s for its three planted faults. It took
+21 min 43 s (1303 s) on commit 244e0b7, whose changes after 2c9ed5a are documents, the datasheet
+table's generator with its test and a comment in `signoff/pending`, with the same figures (1080 s
+for the rows, 52 s for the faults). An earlier run, with the model fault aimed at inl_model, took
+38 min 33 s (2313 s), because that fault reran all 200 model draws on the two cores that signoff
+gives each fault (974 s); the fault now aims at inl_model_corners. The clean-clone runs before the
+model took 13 to 16 minutes. One whole run at tt took 4 min 10 s (237 s of CPU) beside other
+jobs, and 4 min 53 s (290 s of CPU) on an otherwise idle machine, so the 5 minute aim is met with
+little margin.
 
 The planted circuit fault `tests/faults/half_cell_full_unit.patch` gives the half cell a full
 unit's sources and moved half_lsb to 0.50 LSB, so the half_cell row caught it. The planted layout
