@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from farspan.model_bench import (MSB_CODES, ROOT, VREF, BenchError, msb_dnl, parameter_names, run_model,
-                                 signoff_run, simulate, transfer, write_parameters)
+from farspan.model_bench import (MSB_CODES, ROOT, VREF, BenchError, msb_dnl, run_model, signoff_run, simulate,
+                                 transfer, write_parameters)
 
 BITS = (8, 9, 10, 11)
 # the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
@@ -82,8 +82,7 @@ def main():
     inputs = simulate("benches/agree_model.sp", run_dir, header, netlist, settle=True,
                       extra=segment_probe(segment, "unit_ohm_model"),
                       includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES)
-    values = {name: value for name, value in inputs.items() if name in parameter_names()}
-    values.update({"vref_v": VREF, "comparator_static_v": 0.0, "comparator_noise_v": 0.0, "seed": 0})
+    values = dict(inputs, vref_v=VREF, comparator_static_v=0.0, comparator_noise_v=0.0, seed=0)
     parameters = run_dir / "model_parameters.txt"
     write_parameters(parameters, values)
 

@@ -151,7 +151,10 @@ def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=No
 
 
 def write_parameters(path, values):
-    """The parameter file of farspan_analog, after checking that every parameter is there."""
+    """The parameter file of farspan_analog, after checking that every parameter is there.
+
+    values may hold other figures of the block runs too; only the parameters are written.
+    """
     names = parameter_names()
     missing = [name for name in names if name not in values]
     if missing:
@@ -244,11 +247,9 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     values = {"vref_v": VREF, "seed": seed}
-    figures = {}
-    figures.update(simulate("benches/model_ladder.sp", run_dir, header, netlist))
-    figures.update(simulate("benches/model_trim.sp", run_dir, header, netlist))
-    figures.update(simulate("benches/model_comparator.sp", run_dir, header, netlist, settle=True))
-    values.update({name: value for name, value in figures.items() if name in parameter_names()})
+    values.update(simulate("benches/model_ladder.sp", run_dir, header, netlist))
+    values.update(simulate("benches/model_trim.sp", run_dir, header, netlist))
+    values.update(simulate("benches/model_comparator.sp", run_dir, header, netlist, settle=True))
     parameters = run_dir / "model_parameters.txt"
     write_parameters(parameters, values)
 
