@@ -326,3 +326,9 @@ First model fault not seen
    The 8 cell at the 4 cell's size passed six draws. The trims then needed only positive
    corrections, and that gap lies between codes -1 and 0. The planted fault gives the 4 cell the 8
    cell's size, which opens gaps between codes 3 and 4 and between -5 and -4.
+
+CI over its time budget with the model fault on inl_model
+   The first clean-clone run with the model took 38 min 33 s. signoff reruns a fault's row on two
+   cores, so the model fault aimed at inl_model reran its 200 draws in 974 s. The fault now aims at
+   inl_model_corners (four draws at ss_cold and at ff_hot), which caught it in 50 s of fault time,
+   and the run took 18 min 14 s.
