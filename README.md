@@ -176,7 +176,9 @@ Times: `bash .ci/run` on a clean clone with eight cores took 18 min 14 s (1094 s
 2c9ed5a, with 861 s for the specification's rows and 50 s for its three planted faults. It took
 21 min 43 s (1303 s) on commit 244e0b7, whose changes after 2c9ed5a are documents, the datasheet
 table's generator with its test and a comment in `signoff/pending`, with the same figures (1080 s
-for the rows, 52 s for the faults). An earlier run, with the model fault aimed at inl_model, took
+for the rows, 52 s for the faults), and 20 min 31 s (1231 s) on commit 951449b, after the model
+and agree benches' parameter hand-over was simplified, again with the same figures (1011 s for the
+rows, 47 s for the faults). An earlier run, with the model fault aimed at inl_model, took
 38 min 33 s (2313 s), because that fault reran all 200 model draws on the two cores that signoff
 gives each fault (974 s); the fault now aims at inl_model_corners. The clean-clone runs before the
 model took 13 to 16 minutes. One whole run at tt took 4 min 10 s (237 s of CPU) beside other
