@@ -12,31 +12,9 @@ branch widths make it equal on the MSB legs, and the script fails when it is not
 """
 
 import argparse
-import datetime
 import sys
 
-import gdstk
-
-GRID = 0.005
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20),
-}
-PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
-
-# sheet (ohm/sq) and cut (ohm) resistances of the kit's Magic extraction rules
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
-CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
-
-# cut size, cut space, margin to the enclosing metals
-VIAS = {
-    "via1": (0.15, 0.17, 0.09), "via2": (0.2, 0.2, 0.09), "via3": (0.2, 0.2, 0.1),
-    "via4": (0.8, 0.8, 0.32),
-}
+from primitives import CUT, SHEET, Layout, cut_count, segment_ohm, snap
 
 # unit resistor
 UNIT_W = 5.73
@@ -71,9 +49,6 @@ MSB_MATCH = 0.1
 SHARED_MAX = 0.03
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
 
 def node(k):
     return {8: "N8", 9: "N9", 10: "N10", 11: "OUT"}.get(k, f"n{k}")
@@ -87,46 +62,6 @@ legs["T"] = "n0"
 # switch positions in their cluster, counted from the centre line
 switch_slot = {"8": -1, "10": 1, "6": -2, "4": 2, "2": -3, "0": 3, "T": -4,
                "9": -1, "11": 1, "7": -2, "5": 2, "3": -3, "1": 3}
-
-
-class Layout:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
-
-    def cuts(self, via, x0, y0, x1, y1, margin=None):
-        size, space, default = VIAS[via]
-        margin = default if margin is None else margin
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
-        rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
-        if min(x1 - x0, y1 - y0) < size + 2 * margin - 1e-9:
-            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        span_x = columns * size + (columns - 1) * space
-        span_y = rows * size + (rows - 1) * space
-        left = snap((x0 + x1 - span_x) / 2)
-        bottom = snap((y0 + y1 - span_y) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.rect(via, x, y, x + size, y + size)
-        return columns * rows
-
-    def text(self, layer, name, x, y):
-        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=5))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *PINS[layer]))
-        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PINS[layer][0],
-                                  texttype=PINS[layer][1]))
 
 
 def slot_x(slot):
@@ -272,10 +207,6 @@ def draw_switch(lay, x0, y0, flip, leg):
         lay.rect("li", X(cx - 0.085), Y(-0.28), X(cx + 0.085), Y(FINGER_W + 0.28))
         lay.rect("met1", X(cx - 0.15), Y(-0.3), X(cx + 0.15), Y(FINGER_W + 2.0))
     return spans, length
-
-
-def segment_ohm(layer, length, width):
-    return SHEET[layer] * length / width
 
 
 def build(name):
@@ -528,12 +459,6 @@ def route_rails(lay, ends, body, wiring):
     return branches, shared
 
 
-def cut_count(via, width, height):
-    size, space, margin = VIAS[via]
-    per = lambda d: int((d - 2 * margin - size) / (size + space) + 1e-9) + 1
-    return per(width) * per(height)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
@@ -571,10 +496,7 @@ def main():
             failed = True
     if failed:
         return 1
-    library = gdstk.Library("farspan_ladder", unit=1e-6, precision=1e-9)
-    library.add(lay.cell)
-    # a fixed time stamp keeps the file identical from run to run
-    library.write_gds(args.gds, timestamp=datetime.datetime(2000, 1, 1))
+    lay.write(args.gds)
     return 0
 
 

@@ -1,0 +1,90 @@
+"""Drawing primitives for the gdstk layout scripts on sky130A; they know no cell."""
+
+import datetime
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20), "capm": (89, 44), "hvtp": (78, 44), "lvtn": (125, 44),
+}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16),
+        "met5": (72, 16)}
+
+# sheet (ohm/sq) and cut (ohm) resistances of the kit's Magic extraction rules at 27 C
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+# metal's rise from 27 C to 125 C (about 3.3e-3 per kelvin)
+METAL_HOT = 1.32
+
+# cut size, cut space, margin to the enclosing metals
+VIAS = {
+    "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.09), "via2": (0.2, 0.2, 0.09),
+    "via3": (0.2, 0.2, 0.1), "via4": (0.8, 0.8, 0.32),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def cut_count(via, width, height):
+    size, space, margin = VIAS[via]
+    per = lambda d: int((d - 2 * margin - size) / (size + space) + 1e-9) + 1
+    return per(width) * per(height)
+
+
+def segment_ohm(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYERS[layer]))
+
+    def cuts(self, via, x0, y0, x1, y1, margin=None):
+        size, space, default = VIAS[via]
+        margin = default if margin is None else margin
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if min(x1 - x0, y1 - y0) < size + 2 * margin - 1e-9:
+            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.rect(via, x, y, x + size, y + size)
+        return columns * rows
+
+    def text(self, layer, name, x, y):
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=5))
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *PINS[layer]))
+        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=PINS[layer][0],
+                                  texttype=PINS[layer][1]))
+
+    def write(self, path):
+        library = gdstk.Library(self.cell.name, unit=1e-6, precision=1e-9)
+        library.add(self.cell)
+        # a fixed time stamp keeps the file identical from run to run
+        library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
