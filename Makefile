@@ -35,20 +35,24 @@ tables: build/tables/gmid.csv
 build/tables/gmid.csv: python/farspan/tables.py | build/.setup
 	$(PYTHON) -m farspan.tables --out build/tables --jobs $(JOBS)
 
-layout: build/layout/farspan_ladder.gds
+# every drawn cell; the benches simulate each one extracted
+DRAWN = farspan_ladder
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
-# the script prints each branch's resistance and fails when the MSB branches differ
-build/layout/farspan_ladder.gds: layout/farspan_ladder.py | build/.setup
+layout: $(LAYOUTS)
+
+# each script prints what it checks in its drawing and fails when a check fails
+build/layout/%.gds: layout/%.py layout/primitives.py | build/.setup
 	@mkdir -p build/layout
-	$(PYTHON) layout/farspan_ladder.py $@
+	$(PYTHON) layout/$*.py $@
 
-picture: doc/farspan_ladder.png
+picture: $(DRAWN:%=doc/%.png)
 
-doc/farspan_ladder.png: layout/picture.py build/layout/farspan_ladder.gds
-	$(PYTHON) layout/picture.py build/layout/farspan_ladder.gds $@
+doc/%.png: layout/picture.py build/layout/%.gds
+	$(PYTHON) layout/picture.py build/layout/$*.gds $@
 
 # whole circuit at the typical corner: calibration, then the sampled codes
-whole: build/.setup rtl
+whole: build/.setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0 | tee build/whole_tt.log
 	@grep -h -E '^(trim_bit[0-9]+_steps|done_cycles|dnl_bit[0-9]+_lsb|dnl_msb_lsb|inl_pts_lsb|inl_0v5_lsb|idd_ua) = ' \
 		build/signoff/farspan.sim.whole/spec/whole/tt/run.log
@@ -100,7 +104,7 @@ datasheet: build/.setup layout
 	$(PYTHON) -m farspan.datasheet $(DATASHEET_RUNS) --pending signoff/pending --command "make datasheet" \
 		--out doc/datasheet_table.rst
 	$(PYTHON) -m farspan.area spice/*.spice --top farspan_core \
-		--drawn farspan_ladder=build/layout/farspan_ladder.gds --out doc/datasheet_area.rst
+		$(foreach cell,$(DRAWN),--drawn $(cell)=build/layout/$(cell).gds) --out doc/datasheet_area.rst
 
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@
 module sequencer_bench;
 
   localparam real PERIOD = 2000.0;
-  localparam int  DONE_CYCLE = 122;
+  localparam int  DONE_CYCLE = 124;
   localparam int  DONE_LIMIT = 200;
   // every case file has vref_v 0.5, nominal trims (0.5 LSB a step) and an ideal buffer
   localparam real LSB = 0.5 / 4096.0;
@@ -116,8 +116,8 @@ module sequencer_bench;
           "outputs in reset are not the first auto-zero state");
   endtask
 
-  task automatic release_reset();
-    #(PERIOD / 4) rst_n = 1'b1;
+  task automatic release_reset(input real delay = PERIOD / 4);
+    #(delay) rst_n = 1'b1;
     strobes = 0;
     az_pulses = 0;
     blanks = 0;
@@ -146,7 +146,8 @@ module sequencer_bench;
   endtask
 
   // Trim codes read through the ports in normal operation: with every MSB off only the 16-cells
-  // of negative codes inject, with every MSB on the 8- to 1-cells carry the low four bits.
+  // of negative codes inject, with every MSB on the 8- to 1-cells carry the low four bits. Code
+  // 4095 keeps every MSB on after the 8 codes taken off for each negative trim.
   int         found [4];
   int         known [4];
   real        errors [4];
@@ -157,7 +158,7 @@ module sequencer_bench;
   task automatic read_codes();
     apply_code(12'h000);
     {off[0], off[1], off[2], off[3]} = {trim8, trim9, trim10, trim11};
-    apply_code(12'hf00);
+    apply_code(12'hfff);
     {on[0], on[1], on[2], on[3]} = {trim8, trim9, trim10, trim11};
     for (int i = 0; i < 4; i++) begin
       found[i] = int'(on[i][3:0]) - (off[i][4] ? 16 : 0);
@@ -166,8 +167,22 @@ module sequencer_bench;
     end
   endtask
 
+  // the code that reaches the legs in normal operation, 8 codes less for each negative trim read
+  // through the ports
+  function automatic logic [11:0] applied(input logic [11:0] value);
+    int shift;
+    shift = 0;
+    for (int i = 0; i < 4; i++) if (found[i] < 0) shift += 8;
+    return value > shift ? value - 12'(shift) : 12'd0;
+  endfunction
+
+  function automatic int code_shift();
+    return int'(12'hfff - applied(12'hfff));
+  endfunction
+
   // Each MSB transition's DNL equals the bit's residual against the corrected lower bits, on
-  // both spans. The case's span is restored afterwards.
+  // both spans. The transition lies 8 codes higher for each negative trim. The case's span is
+  // restored afterwards.
   task automatic check_dnl();
     real low, high, dnl;
     logic span_before;
@@ -175,9 +190,11 @@ module sequencer_bench;
     for (int s = 1; s >= 0; s--) begin
       span = s[0];
       for (int i = 0; i < 4; i++) begin
-        apply_code(12'((1 << (i + 8)) - 1));
+        apply_code(12'((1 << (i + 8)) - 1 + code_shift()));
+        check(legs == 12'((1 << (i + 8)) - 1), $sformatf("legs %h below bit %0d", legs, i + 8));
         low = vout;
-        apply_code(12'(1 << (i + 8)));
+        apply_code(12'((1 << (i + 8)) + code_shift()));
+        check(legs == 12'(1 << (i + 8)), $sformatf("legs %h at bit %0d", legs, i + 8));
         high = vout;
         dnl = (high - low) / ((s == 1 ? 2.0 : 1.0) * LSB) - 1.0;
         check(dnl - residual[i] < DNL_TOLERANCE && residual[i] - dnl < DNL_TOLERANCE,
@@ -226,9 +243,13 @@ module sequencer_bench;
   // cases
   localparam string CASES = "tests/cases";
 
+  logic [11:0] clamp_codes [4] = '{12'd0, 12'd31, 12'd33, 12'd4095};
+  logic [11:0] clamp_legs [4] = '{12'd0, 12'd0, 12'd1, 12'd4063};
+
   int          scramble_seed;
   logic [11:0] value;
   real         previous;
+  real         expected;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -286,8 +307,69 @@ module sequencer_bench;
       value = 12'(i * 517 + 33);
       @(negedge clk) code = value;
       @(posedge clk) #1;
-      check(legs == value && !term, $sformatf("legs %h after code %h", legs, value));
+      check(legs == applied(value) && !term, $sformatf("legs %h after code %h", legs, value));
     end
+    end_case();
+
+    // Every trim negative takes 32 codes off in normal operation, so codes 0 to 32 all give the
+    // legs of code 0 and code 4095 gives 4063. Above the clamp the output is the code itself
+    // plus the deviation of each corrected bit that is on, with no offset left.
+    set_errors(0.6, 1.2, 2.6, 4.1);
+    begin_case("all_negative", "four negative trims, the code applied to the legs");
+    hold_reset({CASES, "/seq_all_negative.txt"});
+    release_reset();
+    wait_done();
+    check_codes(0);
+    check(known[0] < 0 && known[1] < 0 && known[2] < 0 && known[3] < 0,
+          $sformatf("known codes %0d %0d %0d %0d are not all negative", known[0], known[1],
+                    known[2], known[3]));
+    foreach (clamp_codes[i]) begin
+      apply_code(clamp_codes[i]);
+      check(legs == clamp_legs[i], $sformatf("legs %0d at code %0d, expected %0d", legs,
+                                             clamp_codes[i], clamp_legs[i]));
+    end
+    for (int c = 256; c < 4096; c += 257) begin
+      apply_code(12'(c));
+      expected = real'(c);
+      for (int i = 0; i < 4; i++)
+        if (legs[i + 8]) expected += errors[i] + 0.5 * found[i];
+      expected *= 2.0 * LSB;
+      check(vout - expected < DNL_TOLERANCE * LSB && expected - vout < DNL_TOLERANCE * LSB,
+            $sformatf("output %.6f V at code %0d, expected %.6f V", vout, c, expected));
+    end
+    end_case();
+
+    // The reset is released at eight phases of the clock, none on an edge. The synchroniser
+    // gives the same count to DONE and the same codes from each.
+    set_errors(0.4, -0.7, 1.6, -2.9);
+    begin_case("release_phases", "reset released at eight phases of the clock");
+    for (int p = 0; p < 8; p++) begin
+      hold_reset({CASES, "/seq_both_signs.txt"});
+      @(posedge clk);
+      release_reset(PERIOD * (2 * p + 1) / 16.0);
+      wait_done();
+      check_codes(0);
+    end
+    end_case();
+
+    // calibration runs at gain 2 whatever SPAN does, and the codes serve both spans
+    set_errors(1.0, -1.0, 0.6, -0.1);
+    begin_case("span_low", "SPAN low at release and toggled during calibration");
+    span = 1'b0;
+    hold_reset({CASES, "/seq_sign_change.txt"});
+    release_reset();
+    fork
+      wait_done();
+      forever begin
+        repeat (7) @(negedge clk);
+        span = ~span;
+      end
+    join_any
+    disable fork;
+    span = 1'b0;
+    #1 check(!gain2, "gain 2 with SPAN low after DONE");
+    check_codes(0);
+    span = 1'b1;
     end_case();
 
     set_errors(1.0, -1.0, 0.6, -0.1);

@@ -4,10 +4,9 @@ module sequencer_reset;
 
   localparam real PERIOD = 2000.0;
   localparam int HELD_CYCLES = 6;
-  // the first decision takes DEC on the 12th rising edge after release, so every output up to
-  // that edge depends on the clock and the reset alone
-  localparam int RELEASED_CYCLES = 11;
+  localparam int DONE_LIMIT = 200;
   localparam int OUTPUTS = 44;
+  localparam logic [11:0] FIRST_CODE = 12'ha5c;
 
   logic        clk = 1'bx;
   logic        rst_n;
@@ -28,6 +27,8 @@ module sequencer_reset;
   logic [OUTPUTS-1:0] outputs;
   logic [OUTPUTS-1:0] unknown = '0;
   int samples = 0;
+  int cycles = 0;
+  logic [7:0] pattern = 8'hb4;
 
   assign outputs = {legs, term, trim8, trim9, trim10, trim11, az, fast, blank, strobe, gain2, calen,
                     done};
@@ -67,8 +68,24 @@ module sequencer_reset;
     clk = 1'b0;
     run_cycles(HELD_CYCLES, "reset held");
 
+    // After release DEC follows a fixed pattern, so calibration ends with known codes, and SPAN,
+    // which sets the gain once DONE is high, is low. CODE stays unknown until DONE, and the cycle
+    // after DONE registers a known code, so a register that the reset leaves unknown shows up
+    // either while DONE is high or in that cycle.
     rst_n = 1'b1;
-    run_cycles(RELEASED_CYCLES, "after release");
+    span = 1'b0;
+    while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+      dec = pattern[0];
+      pattern = {pattern[6:0], pattern[7] ^ pattern[5] ^ pattern[4] ^ pattern[3]};
+      run_cycles(1, "calibration");
+      cycles++;
+    end
+    if (done !== 1'b1) $fatal(1, "DONE did not rise within %0d cycles of the release", DONE_LIMIT);
+    $display("done_cycles = %0d", cycles);
+    code = FIRST_CODE;
+    run_cycles(2, "after DONE");
+    if (legs === 'x || legs > FIRST_CODE || FIRST_CODE - legs > 12'd32)
+      $fatal(1, "legs %h after code %h", legs, FIRST_CODE);
 
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(unknown));

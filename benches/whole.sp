@@ -18,9 +18,9 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_1
 * The looser truncation and relative tolerances and KLU more than halve the run time.
 set xtrtol=30
 save v(vout) v(done) i(vdd) v(calen) v(az) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
-* DONE is expected at cycle 122; a later DONE leaves the last codes outside the run, and their
+* DONE is expected at cycle 124; a later DONE leaves the last codes outside the run, and their
 * measures then fail the run
-let tstop = 3u + 2u * 124 + 2u + 17 * 4u
+let tstop = 3u + 2u * 126 + 2u + 18 * 4u
 option klu reltol=4e-3
 tran 100n $&tstop
 * waveform for the datasheet's calibration plot, in the run's folder
@@ -36,28 +36,40 @@ define signed_worst(x) vecmax(x) * (vecmax(x) ge -vecmin(x)) + vecmin(x) * (vecm
 * each code holds two cycles from the clock edge after DONE; its level is the mean of the
 * last microsecond but 0.2 us of its hold
 let hold = 4u
-compose codes values 255 256 511 512 1023 1024 1365 2047 2048 2730 4095 4095 4095 2730 2048 1365 256
-let levels = vector(17)
+compose codes values 256 255 256 511 512 1023 1024 1365 2047 2048 2730 4095 4095 4095 2730 2048 1365 256
+compose moved values 0 1 1 1 1 1 1 0 1 1 0 0 0 0 0 0 0 0
+let levels = vector(18)
 let slot = 0
-while slot < 17
+while slot < 18
   let stop = t_done + 2u + slot * hold + hold - 0.2u
   let start = stop - 1u
   meas tran level avg v(vout) from=$&start to=$&stop
   let levels[slot] = level
   let slot = slot + 1
 end
-let stop = t_done + 2u + 10 * hold + hold - 0.2u
+let stop = t_done + 2u + 11 * hold + hold - 0.2u
 let start = stop - 1u
 meas tran idd avg i(vdd) from=$&start to=$&stop
 
+* The sequencer takes 8 codes off for each negative trim, whose 16-cell is then on while its bit
+* is off. Every MSB is off at code 256, so the 16-cells read there give the shift of the codes
+* that the stimulus moved.
+let stop = t_done + 2u + hold - 0.2u
+meas tran negative8 find v(t8_16) at=$&stop
+meas tran negative9 find v(t9_16) at=$&stop
+meas tran negative10 find v(t10_16) at=$&stop
+meas tran negative11 find v(t11_16) at=$&stop
+let code_shift = 8 * ((negative8 gt half_supply) + (negative9 gt half_supply) + (negative10 gt half_supply) + (negative11 gt half_supply))
+let codes = codes + moved * code_shift
+
 * 1.0 V span, line through codes 256 and 4095
-let lsb = (levels[10] - levels[1]) / 3839
-let inl = (levels[0,10] - levels[1] - (codes[0,10] - 256) * lsb) / lsb
+let lsb = (levels[11] - levels[0]) / 3839
+let inl = (levels[0,11] - levels[0] - (codes[0,11] - 256) * lsb) / lsb
 let inl_pts_lsb = signed_worst(inl)
-let dnl8 = (levels[1] - levels[0]) / lsb - 1
-let dnl9 = (levels[3] - levels[2]) / lsb - 1
-let dnl10 = (levels[5] - levels[4]) / lsb - 1
-let dnl11 = (levels[8] - levels[7]) / lsb - 1
+let dnl8 = (levels[2] - levels[1]) / lsb - 1
+let dnl9 = (levels[4] - levels[3]) / lsb - 1
+let dnl10 = (levels[6] - levels[5]) / lsb - 1
+let dnl11 = (levels[9] - levels[8]) / lsb - 1
 let dnl = vector(4)
 let dnl[0] = dnl8
 let dnl[1] = dnl9
@@ -66,15 +78,16 @@ let dnl[3] = dnl11
 let dnl_msb_lsb = signed_worst(dnl)
 
 * 0.5 V span after SPAN dropped and one slot to settle, line through its codes 256 and 4095
-let lsb_half = (levels[12] - levels[16]) / 3839
-let inl_half = (levels[12,16] - levels[16] - (codes[12,16] - 256) * lsb_half) / lsb_half
+let lsb_half = (levels[13] - levels[17]) / 3839
+let inl_half = (levels[13,17] - levels[17] - (codes[13,17] - 256) * lsb_half) / lsb_half
 let inl_0v5_lsb = signed_worst(inl_half)
 
 let idd_ua = -idd * 1e6
-let offset_mv = (levels[1] - 256 * lsb) * 1e3
+let offset_mv = (levels[0] - 256 * lsb) * 1e3
 let gain_error_pct = (lsb * 4096 / 1.0 - 1) * 100
 let span_ratio = lsb_half / lsb
 echo "done_cycles = $&done_cycles"
+echo "code_shift = $&code_shift"
 echo "inl_pts_lsb = $&inl_pts_lsb"
 echo "dnl_msb_lsb = $&dnl_msb_lsb"
 echo "dnl_bit8_lsb = $&dnl8"

@@ -4,7 +4,9 @@
 // Icarus shim of d_cosim hangs once a bit below 32 of a wider port changes.
 // Once DONE is high, CODE steps through the measured codes, HOLD_CYCLES each, first on the
 // 1.0 V span, then with SPAN dropped for the 0.5 V codes. The first slot after the span change
-// is not measured, because the output needs more than one hold to settle from that step.
+// is not measured, because the output needs more than one hold to settle from that step. The
+// sequencer applies 8 codes less for each negative trim, so the codes on either side of an MSB
+// transition are moved up by that many.
 module whole_stimulus (
     input  logic [3:0]  inputs,
     output logic [30:0] controls,
@@ -12,15 +14,17 @@ module whole_stimulus (
 );
 
   localparam int HOLD_CYCLES = 2;
-  localparam int CODES = 17;
-  localparam int FIRST_HALF_SPAN_CODE = 11;
+  localparam int CODES = 18;
+  localparam int FIRST_HALF_SPAN_CODE = 12;
 
   logic clk, rst_n, span, dec;
   assign {dec, span, rst_n, clk} = inputs;
 
-  logic [11:0] schedule [CODES] = '{12'd255, 12'd256, 12'd511, 12'd512, 12'd1023, 12'd1024,
-                                    12'd1365, 12'd2047, 12'd2048, 12'd2730, 12'd4095,
+  logic [11:0] schedule [CODES] = '{12'd256, 12'd255, 12'd256, 12'd511, 12'd512, 12'd1023,
+                                    12'd1024, 12'd1365, 12'd2047, 12'd2048, 12'd2730, 12'd4095,
                                     12'd4095, 12'd4095, 12'd2730, 12'd2048, 12'd1365, 12'd256};
+  logic        moved [CODES] = '{0, 1, 1, 1, 1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0};
+  logic [5:0]  shift;
   logic [11:0] code;
   logic        span_drive;
   int          since_done;
@@ -40,7 +44,9 @@ module whole_stimulus (
   always_comb begin
     slot = since_done / HOLD_CYCLES;
     if (slot >= CODES) slot = CODES - 1;
-    code = done ? schedule[slot] : '0;
+    shift = 6'd0;
+    for (int i = 0; i < 4; i++) if (!sequencer.search[i][4]) shift += 6'd8;
+    code = done ? schedule[slot] + (moved[slot] ? 12'(shift) : 12'd0) : '0;
     span_drive = !(done && since_done > HOLD_CYCLES * FIRST_HALF_SPAN_CODE);
   end
 

@@ -46,13 +46,37 @@ module farspan_sequencer (
   logic        blank_half;
   logic        strobe_half;
 
+  // Reset synchroniser. RST_N asserts every flop at once but is released on the clock, because a
+  // release that reached two state flops on either side of an edge would leave no state set.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Each negative trim leaves its 16-cell on while its bit is off, 16 steps or 8 LSB at every
+  // code, so normal operation applies the code less 8 for each negative trim. Codes below that
+  // clamp at zero.
+  logic [2:0]  negative_trims;
+  logic [5:0]  code_offset;
+  logic [11:0] applied_code;
+
+  assign negative_trims = 3'(!search[0][4]) + 3'(!search[1][4]) + 3'(!search[2][4])
+                          + 3'(!search[3][4]);
+  assign code_offset = {negative_trims, 3'b000};
+  assign applied_code = (code > 12'(code_offset)) ? code - 12'(code_offset) : 12'd0;
+
   // sequence
   logic phase_end;
   assign phase_end = count == ((state == FAST) ? 3'(FAST_CYCLES - 1) :
                                (state == SETTLE) ? 3'(SETTLE_CYCLES - 1) : 3'(DECISION_CYCLES - 1));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state     <= IDLE;
       bit_index <= '0;
       trial     <= 3'd4;
@@ -88,7 +112,7 @@ module farspan_sequencer (
             end
           end
 
-        FINISHED: code_reg <= code;
+        FINISHED: code_reg <= applied_code;
 
         default: state <= IDLE;
       endcase
@@ -100,8 +124,8 @@ module farspan_sequencer (
 
   // input blanked in the first half cycle after the ladder's step into the judge code, strobe in
   // the second half of the last cycle of each decision
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       blank_half  <= 1'b0;
       strobe_half <= 1'b0;
     end else begin

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from farspan.agree_bench import ladder_segment, probed_core, transistor_results
-from farspan.model_bench import ROOT, BenchError
+from farspan.agree_bench import ladder_segment, probed_core, same_draw, transistor_results
+from farspan.model_bench import ROOT, BenchError, simulated_views, views_note
 
 
 def test_probed_core_keeps_the_instances_in_order(tmp_path):
@@ -38,3 +38,38 @@ def test_transistor_run_without_a_figure_fails():
     figures.update({f"trim_bit{bit}_steps": 0 for bit in (8, 9, 10)})
     with pytest.raises(BenchError, match="trim_bit11_steps"):
         transistor_results(figures)
+
+
+def probe_figures(unit, late):
+    return ({"unit_ohm_transistor": 10022.1, "late_ohm_transistor": 300112.5},
+            {"unit_ohm_model": unit, "late_ohm_model": late})
+
+
+def test_same_draw_passes():
+    same_draw(*probe_figures(10022.1, 300112.5))
+
+
+@pytest.mark.parametrize("unit, late, name", [(10005.6, 300112.5, "unit_ohm"), (10022.1, 300121.0, "late_ohm")])
+def test_a_different_draw_fails(unit, late, name):
+    with pytest.raises(BenchError, match=f"different mismatch: {name}"):
+        same_draw(*probe_figures(unit, late))
+
+
+def test_views_of_a_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench whole\n* farspan_ladder, extracted by Magic\n"
+                       ".subckt farspan_ladder OUT N8\n.ends\n* farspan_bias\n.subckt farspan_bias IBIAS\n.ends\n")
+    views = simulated_views(netlist)
+    assert views == {"farspan_ladder": "extracted", "farspan_bias": "schematic"}
+    assert views_note(views) == "extracted: farspan_ladder; schematic: farspan_bias"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt farspan_ladder OUT\n.ends\n", "no titled subcircuit"),
+    ("* farspan_bias\n.subckt farspan_ladder OUT\n.ends\n", "has the title"),
+])
+def test_untitled_or_mistitled_netlist_fails(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        simulated_views(netlist)

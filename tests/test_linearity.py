@@ -104,3 +104,46 @@ def test_signed_worst_in_both_orders(values, expected):
 def test_flat_sweep_has_no_lsb():
     with pytest.raises(SweepError, match="flat"):
         linearity(CODES, np.zeros(4096))
+
+
+# A bit-8 error shows only in the step into code 256, the first code of the fit, and again at
+# every later transition of bit 8 with the lower bytes' own sign.
+@pytest.mark.parametrize("error", [1.5, -1.5])
+def test_bit8_error_seen_at_the_first_fitted_code(error):
+    levels = with_bit_error(8, error)
+    result = linearity(CODES, levels)
+    assert result.codes[0] == 256
+    _, dnl_256 = expected_at(levels, 256)
+    assert result.dnl[0] == pytest.approx(dnl_256, abs=1e-9)
+    assert np.sign(result.dnl[0]) == np.sign(error)
+    code, dnl = result.worst_dnl()
+    assert code == 256 or abs(dnl) == pytest.approx(abs(result.dnl[0]), abs=1e-9)
+
+
+def test_widened_codes_keep_the_fit():
+    levels = with_bit_error(11, 2.0)
+    narrow = linearity(CODES, levels)
+    wide = linearity(CODES, levels, shown=(0, 4095))
+    assert wide.lsb == narrow.lsb and wide.offset == narrow.offset
+    assert np.array_equal(wide.codes, CODES)
+    assert np.allclose(wide.inl[256:], narrow.inl) and np.allclose(wide.dnl[256:], narrow.dnl)
+    assert wide.dnl[0] == 0.0
+    with pytest.raises(SweepError, match="must hold"):
+        linearity(CODES, levels, shown=(300, 4095))
+
+
+# A parabola of 3 LSB from the centre to each end: the endpoint line leaves -3 LSB at the centre,
+# while the least-squares line, computed here with numpy's own fit, takes a third of it off there.
+def test_best_fit_on_a_known_bow():
+    first, last = 256, 4095
+    centre, half = (first + last) / 2, (last - first) / 2
+    levels = CODES * LSB + 3.0 * LSB * ((CODES - centre) / half) ** 2
+    endpoint = linearity(CODES, levels)
+    best = linearity(CODES, levels, fit="best")
+    code, inl = endpoint.worst_inl()
+    assert inl == pytest.approx(-3.0, abs=1e-3) and abs(code - centre) <= 1
+    slope, intercept = np.polyfit(CODES[first:], levels[first:], 1)
+    expected = (levels[first:] - intercept - slope * CODES[first:]) / slope
+    assert best.inl == pytest.approx(expected, abs=1e-6)
+    assert best.inl[0] == pytest.approx(2.0, abs=0.01)
+    assert best.inl[len(best.inl) // 2] == pytest.approx(-1.0, abs=0.01)

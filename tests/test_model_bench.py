@@ -4,11 +4,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from farspan.model_bench import (BenchError, clipped, msb_dnl, parameter_names, read_figures, run_model,
-                                 transfer, write_parameters)
+from farspan.model_bench import (BenchError, clipped, msb_codes, msb_dnl, parameter_names, read_figures,
+                                 run_model, transfer, write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+@pytest.fixture
+def icarus():
+    """The model runs in Icarus Verilog; without it these tests fail rather than skip."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog and vvp) is not installed")
+
+
+needs_icarus = pytest.mark.usefixtures("icarus")
 
 
 def preset_values():
@@ -28,11 +37,14 @@ def test_preset_errors_give_known_trims_and_dnl(tmp_path):
     levels, trims = run_model(CASES / "model_preset.txt", tmp_path)
     assert list(trims) == [1, -1, 4, -2]
     _, _, dnl = transfer(levels[:, 0].astype(int), levels[:, 1])
-    worst, per_bit, ok = msb_dnl(dnl)
+    worst, per_bit, ok = msb_dnl(dnl, trims)
     assert per_bit == pytest.approx([0.1, 0.1, 0.2, 0.2], abs=2e-3)
     assert worst == pytest.approx(0.2, abs=2e-3) and ok
+    # two negative trims, so every transition lies 16 codes higher, the uncalibrated one too
+    assert msb_codes(trims) == (272, 528, 1040, 2064)
+    assert dnl[2048] == pytest.approx(0.0, abs=2e-3)
     _, _, uncal_dnl = transfer(levels[:, 0].astype(int), levels[:, 3])
-    assert uncal_dnl[2048] == pytest.approx(2.0 - (-0.4 + 0.7 - 1.5), abs=2e-3)
+    assert uncal_dnl[2064] == pytest.approx(2.0 - (-0.4 + 0.7 - 1.5), abs=2e-3)
 
 
 @needs_icarus
@@ -102,9 +114,18 @@ def test_garbled_figure_fails():
 def test_msb_dnl_signed_worst(values, worst, ok):
     dnl = np.zeros(4096)
     dnl[[256, 512, 1024, 2048]] = values
-    found, per_bit, within = msb_dnl(dnl)
+    found, per_bit, within = msb_dnl(dnl, [0, 1, 15, 3])
     assert found == worst and within == ok
     assert list(per_bit) == values
+
+
+@pytest.mark.parametrize("trims, shift", [([0, 1, 15, 3], 0), ([-1, 0, 2, 5], 8), ([0, -16, 3, -2], 16),
+                                          ([-1, -2, -5, -7], 32)])
+def test_msb_codes_move_8_codes_for_each_negative_trim(trims, shift):
+    assert msb_codes(trims) == (256 + shift, 512 + shift, 1024 + shift, 2048 + shift)
+    dnl = np.zeros(4096)
+    dnl[[256 + shift, 512 + shift, 1024 + shift, 2048 + shift]] = [0.1, -0.2, 0.3, -0.4]
+    assert msb_dnl(dnl, trims)[0] == -0.4
 
 
 def test_clipped_counts_both_ends():

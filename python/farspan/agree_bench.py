@@ -6,13 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
-from farspan.model_bench import (MSB_CODES, ROOT, VREF, BenchError, msb_dnl, run_model, signoff_run, simulate,
-                                 transfer, write_parameters)
+from farspan.model_bench import (ROOT, VREF, BenchError, msb_codes, msb_dnl, run_model, signoff_run,
+                                 simulate, simulated_views, transfer, views_note, write_parameters)
 
 BITS = (8, 9, 10, 11)
 # the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
 SETTLED_NODES = r"vout|xcore\.(inm|ibuf|icmp|rt)|xcore\.(xbuffer|xbias|xfeedback)\.[a-z0-9_]+"
 LADDER_RESISTOR = re.compile(r"^(x\S+)\s+.*\bsky130_fd_pr__res_high_po\w*", re.IGNORECASE)
+# a resistor late in the expansion order, in the comparator, which comes last in farspan_core
+LATE_RESISTOR = "xcore.xcomparator.xr3n"
+# the same draw gives the same resistance to every printed digit
+SAME_DRAW = 1e-6
 
 
 def ladder_segment(netlist):
@@ -29,11 +33,26 @@ def ladder_segment(netlist):
     raise BenchError(f"{netlist} holds no res_high_po segment in farspan_ladder")
 
 
-def segment_probe(segment, figure):
-    """Control lines that print the segment's resistance, head and body, under the figure's name."""
-    path = f"xcore.xladder.{segment}.x0"
+def resistor_probe(instance, figure):
+    """Control lines that print a res_high_po segment's resistance, head and body, under the figure's name."""
+    path = f"{instance}.x0"
     return [f"let segment = @r.{path}.rbody[resistance] + @r.{path}.rhead[resistance]",
             f'echo "{figure} = $&segment"']
+
+
+def probes(segment, side):
+    """The ladder segment and the late resistor, printed under names that end in the netlist's side."""
+    return (resistor_probe(f"xcore.xladder.{segment}", f"unit_ohm_{side}")
+            + resistor_probe(LATE_RESISTOR, f"late_ohm_{side}"))
+
+
+def same_draw(transistor, model):
+    """Fails unless both netlists gave each probed resistor the same value."""
+    for name in ("unit_ohm", "late_ohm"):
+        ours, theirs = model[f"{name}_model"], transistor[f"{name}_transistor"]
+        if abs(ours - theirs) > SAME_DRAW * abs(theirs):
+            raise BenchError(f"the two netlists drew different mismatch: {name} {theirs:.6f} on transistors, "
+                             f"{ours:.6f} for the model")
 
 
 def probed_core(path):
@@ -73,15 +92,15 @@ def main():
     segment = ladder_segment(netlist)
 
     # transistors: the whole bench's deck, calibration included
-    whole = simulate("benches/whole.sp", run_dir, header, netlist,
-                     extra=segment_probe(segment, "unit_ohm_transistor"))
+    whole = simulate("benches/whole.sp", run_dir, header, netlist, extra=probes(segment, "transistor"))
     transistor_dnl, transistor_trims = transistor_results(whole)
 
     # model inputs from the same instances, with the logic from sources
     core = probed_core(run_dir / "farspan_core_probed.spice")
     inputs = simulate("benches/agree_model.sp", run_dir, header, netlist, settle=True,
-                      extra=segment_probe(segment, "unit_ohm_model"),
+                      extra=probes(segment, "model"),
                       includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES)
+    same_draw(whole, inputs)
     values = dict(inputs, vref_v=VREF, comparator_static_v=0.0, comparator_noise_v=0.0, seed=0)
     parameters = run_dir / "model_parameters.txt"
     write_parameters(parameters, values)
@@ -92,14 +111,16 @@ def main():
     own_dir.mkdir(exist_ok=True)
     levels, _ = run_model(parameters, forced_dir, force_trims=transistor_trims)
     _, _, dnl = transfer(levels[:, 0].astype(int), levels[:, 1])
-    _, model_dnl, _ = msb_dnl(dnl)
+    _, model_dnl, _ = msb_dnl(dnl, transistor_trims)
     _, own_trims = run_model(parameters, own_dir)
 
     difference = model_dnl - transistor_dnl
-    print(f"unit_ohm_transistor = {whole['unit_ohm_transistor']:.6f}")
-    print(f"unit_ohm_model = {inputs['unit_ohm_model']:.6f}")
-    print(f"note: unit_ohm is ladder resistor {segment}, one segment of a unit, head and body")
-    for code, ours, theirs in zip(MSB_CODES, model_dnl, transistor_dnl):
+    for name in ("unit_ohm", "late_ohm"):
+        print(f"{name}_transistor = {whole[name + '_transistor']:.6f}")
+        print(f"{name}_model = {inputs[name + '_model']:.6f}")
+    print(f"note: unit_ohm is ladder resistor {segment} and late_ohm is {LATE_RESISTOR}, one segment each, "
+          "head and body")
+    for code, ours, theirs in zip(msb_codes(transistor_trims), model_dnl, transistor_dnl):
         print(f"dnl_code{code}_model_lsb = {ours:.4f}")
         print(f"dnl_code{code}_transistor_lsb = {theirs:.4f}")
     for bit, ours, theirs in zip(BITS, own_trims, transistor_trims):
@@ -107,8 +128,8 @@ def main():
         print(f"trim_bit{bit}_transistor_steps = {theirs}")
     print(f"dnl_diff_lsb = {np.max(np.abs(difference)):.4f}")
     print(f"trim_code_diff = {int(np.max(np.abs(own_trims - transistor_trims)))}")
-    print("note: transistor figures from the whole circuit with the extracted ladder; the model runs "
-          "noiseless with an ideal comparator, at the transistor run's trim codes")
+    print(f"note: transistor figures from the whole circuit, {views_note(simulated_views(netlist))}; the model "
+          "runs noiseless with an ideal comparator, at the transistor run's trim codes")
 
 
 if __name__ == "__main__":

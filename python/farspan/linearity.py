@@ -23,8 +23,9 @@ class Linearity:
         return signed_worst(self.codes, self.inl)
 
     def worst_dnl(self):
-        # dnl[i] belongs to the transition from codes[i] - 1 to codes[i]
-        return signed_worst(self.codes[1:], self.dnl[1:])
+        # dnl[i] belongs to the transition from codes[i] - 1 to codes[i], and code 0 has none
+        below = self.codes > 0
+        return signed_worst(self.codes[below], self.dnl[below])
 
 
 def signed_worst(codes, values):
@@ -55,12 +56,19 @@ def check_sweep(codes, levels, bits):
     return codes, levels
 
 
-def linearity(codes, levels, first=256, last=None, bits=12, fit="endpoint"):
-    """INL and DNL in LSB over codes first..last. The LSB is the slope of the fitted line."""
+def linearity(codes, levels, first=256, last=None, bits=12, fit="endpoint", shown=None):
+    """INL and DNL in LSB against a line fitted over codes first..last, whose slope is the LSB.
+
+    shown, a pair of codes, widens the codes that get an INL and a DNL (default first..last).
+    Each DNL is the step from the code below, so the first code's step is counted too.
+    """
     codes, levels = check_sweep(codes, levels, bits)
     last = 2 ** bits - 1 if last is None else last
     if not 0 <= first < last < 2 ** bits:
         raise SweepError(f"the code range {first} to {last} does not fit {bits} bits")
+    low, high = (first, last) if shown is None else shown
+    if not 0 <= low <= first and last <= high < 2 ** bits:
+        raise SweepError(f"the codes shown, {low} to {high}, must hold the fitted codes {first} to {last}")
     span = codes[first:last + 1]
     part = levels[first:last + 1]
     if fit == "endpoint":
@@ -76,9 +84,12 @@ def linearity(codes, levels, first=256, last=None, bits=12, fit="endpoint"):
         raise ValueError(f"fit is 'endpoint' or 'best', not {fit!r}")
     if lsb == 0 or not math.isfinite(lsb):
         raise SweepError("the sweep is flat over the code range, so it has no LSB")
-    inl = (part - (offset + lsb * span)) / lsb
-    dnl = np.concatenate([[0.0], np.diff(part) / lsb - 1])
-    return Linearity(span, inl, dnl, float(lsb), float(offset))
+    shown_codes = codes[low:high + 1]
+    shown_levels = levels[low:high + 1]
+    inl = (shown_levels - (offset + lsb * shown_codes)) / lsb
+    below = levels[low - 1] if low > 0 else shown_levels[0] - lsb
+    dnl = np.diff(shown_levels, prepend=below) / lsb - 1
+    return Linearity(shown_codes, inl, dnl, float(lsb), float(offset))
 
 
 def read_sweep(path):

@@ -190,15 +190,20 @@ def run_model(parameters, run_dir, force_trims=None):
 
 def transfer(codes, levels):
     """INL and DNL of every code against the endpoint line through codes 256 and 4095."""
-    fit = linearity(codes, levels)
-    inl = (levels - fit.offset - fit.lsb * codes) / fit.lsb
-    dnl = np.concatenate([[0.0], np.diff(levels) / fit.lsb - 1])
-    return fit, inl, dnl
+    fit = linearity(codes, levels, shown=(0, 4095))
+    return fit, fit.inl, fit.dnl
 
 
-def msb_dnl(dnl):
+def msb_codes(trims):
+    """Codes of the four MSB transitions. The sequencer applies 8 codes less for each negative trim,
+    so each transition lies that many codes higher."""
+    shift = 8 * sum(1 for code in trims if code < 0)
+    return tuple(code + shift for code in MSB_CODES)
+
+
+def msb_dnl(dnl, trims):
     """Signed worst of the DNL at the four MSB transitions, and whether all lie within 0.5 LSB."""
-    values = np.array([dnl[code] for code in MSB_CODES])
+    values = np.array([dnl[code] for code in msb_codes(trims)])
     worst = float(values[np.argmax(np.abs(values))])
     return worst, values, bool(np.all(np.abs(values) <= 0.5))
 
@@ -229,6 +234,32 @@ def write_results(run_dir, levels, trims):
     }
 
 
+def simulated_views(netlist):
+    """'extracted' or 'schematic' for each cell of a netlist that signoff wrote, from its cell titles."""
+    views = {}
+    lines = Path(netlist).read_text().splitlines()
+    for title, line in zip(lines, lines[1:]):
+        words = line.split()
+        if words[:1] == [".subckt"] and title.startswith("* "):
+            name, _, source = title[2:].partition(",")
+            if name.strip() != words[1]:
+                raise BenchError(f"{netlist}: subcircuit {words[1]} has the title {title!r}")
+            views[words[1]] = "extracted" if "extracted" in source else "schematic"
+    if not views:
+        raise BenchError(f"{netlist} holds no titled subcircuit")
+    return views
+
+
+def views_note(views):
+    """One line that says which cells were simulated extracted and which as schematics."""
+    parts = []
+    for view in ("extracted", "schematic"):
+        cells = sorted(name for name, kind in views.items() if kind == view)
+        if cells:
+            parts.append(f"{view}: {', '.join(cells)}")
+    return "; ".join(parts)
+
+
 def signoff_run():
     """Run folder, model header and netlist that signoff gives a command bench, with the run's .spiceinit."""
     try:
@@ -255,7 +286,7 @@ def main():
 
     levels, trims = run_model(parameters, run_dir)
     results = write_results(run_dir, levels, trims)
-    worst, per_bit, ok = msb_dnl(results["dnl_1v0"])
+    worst, per_bit, ok = msb_dnl(results["dnl_1v0"], trims)
     child = os.times()
 
     for bit, code in zip((8, 9, 10, 11), trims):
@@ -271,7 +302,7 @@ def main():
     print(f"dnl_msb_ok = {int(ok)}")
     print(f"trim_clipped = {clipped(trims)}")
     print(f"draw_cpu_s = {time.process_time() - start + child.children_user + child.children_system:.1f}")
-    print("note: block figures from the extracted ladder and the schematics; decision noise is a .noise estimate")
+    print(f"note: block figures from {views_note(simulated_views(netlist))}; decision noise is a .noise estimate")
 
 
 if __name__ == "__main__":
