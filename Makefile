@@ -36,7 +36,7 @@ build/tables/gmid.csv: python/farspan/tables.py | build/.setup
 	$(PYTHON) -m farspan.tables --out build/tables --jobs $(JOBS)
 
 # every drawn cell; the benches simulate each one extracted
-DRAWN = farspan_ladder
+DRAWN = farspan_ladder farspan_driver farspan_bias
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.py layout/primitives.py | build/.setup
 picture: $(DRAWN:%=doc/%.png)
 
 doc/%.png: layout/picture.py build/layout/%.gds
-	$(PYTHON) layout/picture.py build/layout/$*.gds $@
+	$(PYTHON) layout/picture.py build/layout/$*.gds $@ --cell $*
 
 # whole circuit at the typical corner: calibration, then the sampled codes
 whole: build/.setup rtl layout
@@ -109,9 +109,17 @@ datasheet: build/.setup layout
 pytest: build/.setup
 	$(PYTHON) -m pytest -q tests
 
+# each drawn cell's own configuration, then the whole specification
+ANALOG = $(DRAWN:farspan_%=signoff/%.toml)
+
+# every configuration runs even after one has failed, so that one CI run shows them all
 signoff: build/.setup all
-	$(SIGNOFF) run signoff/ladder.toml -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; \
+	for config in $(ANALOG) $(CONFIG); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

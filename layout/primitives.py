@@ -88,3 +88,58 @@ class Layout:
         library.add(self.cell)
         # a fixed time stamp keeps the file identical from run to run
         library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
+
+
+def finger_row(lay, x0, y0, width, gates, nets, strip=0.36):
+    """MOS fingers in one diffusion from (x0, y0): gate lengths left to right and the net of each
+    strip between them (None for an uncontacted series node). Contacted strips get licon, li,
+    mcon and a met1 strip over the diffusion. Returns the strip centres, the gate spans and the
+    row's length."""
+    if len(nets) != len(gates) + 1:
+        raise ValueError("a finger row needs one strip more than it has gates")
+    length = (len(gates) + 1) * strip + sum(gates)
+    lay.rect("diff", x0, y0, x0 + length, y0 + width)
+    centres, spans = [], []
+    x = x0
+    for index, net in enumerate(nets):
+        centre = snap(x + strip / 2)
+        centres.append(centre)
+        if net is not None:
+            for via, pitch, margin in (("licon", 0.34, 0.08), ("mcon", 0.36, 0.06)):
+                count = int((width - 2 * margin - 0.17) / pitch + 1e-6) + 1
+                bottom = snap(y0 + (width - (count - 1) * pitch - 0.17) / 2)
+                for k in range(count):
+                    y = bottom + k * pitch
+                    lay.rect(via, centre - 0.085, y, centre + 0.085, y + 0.17)
+            lay.rect("li", centre - 0.085, y0, centre + 0.085, y0 + width)
+            lay.rect("met1", centre - 0.13, y0, centre + 0.13, y0 + width)
+        x += strip
+        if index < len(gates):
+            spans.append((snap(x), snap(x + gates[index])))
+            lay.rect("poly", x, y0 - 0.13, x + gates[index], y0 + width + 0.13)
+            x += gates[index]
+    return centres, spans, length
+
+
+def tap_rail(lay, implant, x0, x1, yc, height=0.48):
+    """Substrate or well tie under a met1 rail centred on yc: tap, its implant, licon, li and mcon."""
+    tap = height - 0.08
+    lay.rect("tap", x0, yc - tap / 2, x1, yc + tap / 2)
+    lay.rect(implant, x0 - 0.125, yc - tap / 2 - 0.125, x1 + 0.125, yc + tap / 2 + 0.125)
+    lay.rect("li", x0, yc - 0.085 - 0.08, x1, yc + 0.085 + 0.08)
+    for via, pitch, margin in (("licon", 0.34, 0.12), ("mcon", 0.36, 0.06)):
+        count = int((x1 - x0 - 2 * margin - 0.17) / pitch + 1e-6) + 1
+        left = snap((x0 + x1 - (count - 1) * pitch - 0.17) / 2)
+        for k in range(count):
+            x = left + k * pitch
+            lay.rect(via, x, yc - 0.085, x + 0.17, yc + 0.085)
+    lay.rect("met1", x0, yc - height / 2, x1, yc + height / 2)
+
+
+def poly_contact(lay, xc, yc, gate=0.15):
+    """Poly pad on a gate column with licon, li and mcon; the caller draws met1 and NPC."""
+    half = max(gate, 0.27) / 2
+    lay.rect("poly", xc - half, yc - 0.165, xc + half, yc + 0.165)
+    lay.rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    lay.rect("li", xc - 0.085, yc - 0.165, xc + 0.085, yc + 0.165)
+    lay.rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)

@@ -31,8 +31,4 @@ xn9 ITR9 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 
 xn10 ITR10 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
 xn11 ITR11 oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-cw_rt RT VSS 10f
-cw_oa oa VSS 10f
-
 .ends farspan_bias

@@ -34,8 +34,4 @@ xdl1n ld1 L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=
 xdl2p ldly ld1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdl2n ldly ld1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates, driver to the leg's gates
-cwh H VSS 10f
-cwl L VSS 10f
-
 .ends farspan_driver
