@@ -3,22 +3,39 @@ farspan_ladder with its drivers, dc and dead time
 vdd vdd 0 {vdd}
 vrefs vrefs 0 0.5
 rref vrefs vref 0.1
-vrefn vrefn 0 0
+rrefn vrefn 0 0.1
 
-* code inputs, logic levels set by the control section
-vin0 in0 0 dc 0
-vin1 in1 0 dc 0
-vin2 in2 0 dc 0
-vin3 in3 0 dc 0
-vin4 in4 0 dc 0
-vin5 in5 0 dc 0
-vin6 in6 0 dc 0
-vin7 in7 0 dc 0
-vin8 in8 0 dc 0
-vin9 in9 0 dc 0
-vin10 in10 0 dc 0
-vin11 in11 0 dc 0 pulse(0 {vdd} 20n 1n 1n 40n 200n)
-vint int 0 dc 0
+* reference trunks to the ladder's star points, as in farspan_core
+rtrunkref vref vref_star sky130_fd_pr__res_generic_m4 w=25 l=12
+rtrunkrefn vrefn vrefn_star sky130_fd_pr__res_generic_m4 w=25 l=12
+
+* code inputs behind 200 ohm, logic levels set by the control section
+vin0 in0_s 0 dc 0
+rin0 in0_s in0 200
+vin1 in1_s 0 dc 0
+rin1 in1_s in1 200
+vin2 in2_s 0 dc 0
+rin2 in2_s in2 200
+vin3 in3_s 0 dc 0
+rin3 in3_s in3 200
+vin4 in4_s 0 dc 0
+rin4 in4_s in4 200
+vin5 in5_s 0 dc 0
+rin5 in5_s in5 200
+vin6 in6_s 0 dc 0
+rin6 in6_s in6 200
+vin7 in7_s 0 dc 0
+rin7 in7_s in7 200
+vin8 in8_s 0 dc 0
+rin8 in8_s in8 200
+vin9 in9_s 0 dc 0
+rin9 in9_s in9 200
+vin10 in10_s 0 dc 0
+rin10 in10_s in10 200
+vin11 in11_s 0 dc 0 pulse(0 {vdd} 20n 1n 1n 40n 200n)
+rin11 in11_s in11 200
+vint int_s 0 dc 0
+rint int_s int 200
 
 * one driver per leg
 xd0 in0 h0 l0 vdd 0 farspan_driver
@@ -35,7 +52,20 @@ xd10 in10 h10 l10 vdd 0 farspan_driver
 xd11 in11 h11 l11 vdd 0 farspan_driver
 xdt int ht lt vdd 0 farspan_driver
 
-xl out n8 n9 n10 vref vrefn 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
+xl out n8 n9 n10 vref_star vrefn_star 0 h0 l0 h1 l1 h2 l2 h3 l3 h4 l4 h5 l5 h6 l6 h7 l7 h8 l8 h9 l9 h10 l10 h11 l11 ht lt farspan_ladder
+
+* next stages: the trims at code 0 with their bias, the buffer's input pair on OUT
+ibias 0 ibias 10u
+rbias ibias 0 10meg
+xbias ibias vref ibuf icmp itr8 itr9 itr10 itr11 rt rt vdd 0 farspan_bias
+xlbuf ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rcode 0 code0 200
+xt8 n8 itr8 code0 code0 code0 code0 code0 code0 vdd 0 farspan_trim
+xt9 n9 itr9 code0 code0 code0 code0 code0 code0 vdd 0 farspan_trim
+xt10 n10 itr10 code0 code0 code0 code0 code0 code0 vdd 0 farspan_trim
+xt11 out itr11 code0 code0 code0 code0 code0 code0 vdd 0 farspan_trim
+xpair vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=216 m=216
 
 * replica of a leg unit for the leg currents
 irep 0 rep 10u
@@ -90,9 +120,9 @@ while p < 2
   foreach leg 0 1 2 3 4 5 6 7 8 9 10 11 t
     let current = (v(xl.m$leg) - v(xl.s$leg)) / runit
     if v(h$leg) > half
-      let ronref[index] = (v(xl.s$leg) - v(vref)) / current
+      let ronref[index] = (v(xl.s$leg) - v(vref_star)) / current
     else
-      let rongnd[index] = (v(xl.s$leg) - v(vrefn)) / current
+      let rongnd[index] = (v(xl.s$leg) - v(vrefn_star)) / current
     end
     let index = index + 1
   end
@@ -139,7 +169,7 @@ let level = 2 * half
 alter vint dc = $&level
 op
 let term[1] = v(out)
-let results[3] = (term[1] - term[0]) / ((v(vref) - v(vrefn)) / 4096)
+let results[3] = (term[1] - term[0]) / ((v(vref_star) - v(vrefn_star)) / 4096)
 alter vint dc = 0
 
 * dead time of leg 11 with the ladder at 0x555, input pulsed
