@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from farspan.model_bench import (BenchError, clipped, msb_codes, msb_dnl, parameter_names, read_figures,
-                                 run_model, transfer, write_parameters)
+                                 run_model, transfer, write_parameters, write_results)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -131,3 +131,18 @@ def test_msb_codes_move_8_codes_for_each_negative_trim(trims, shift):
 def test_clipped_counts_both_ends():
     assert clipped([-16, 0, 15, 14]) == 2
     assert clipped([-15, 0, 1, 14]) == 0
+
+
+# The INL figures span codes 256 to 4095: a large error at code 10 stays out of them, while an
+# error of the same size at code 300 is found with its sign.
+@pytest.mark.parametrize("code, expected", [(10, 0.0), (300, -3.0)])
+def test_inl_figures_start_at_code_256(tmp_path, code, expected):
+    lsb = 1.0 / 4096
+    codes = np.arange(4096)
+    line = codes * lsb
+    bent = line.copy()
+    bent[code] -= 3.0 * lsb
+    levels = np.column_stack([codes, bent, bent / 2, bent])
+    results = write_results(tmp_path, levels, [0, 0, 0, 0])
+    for name in ("inl_1v0", "inl_0v5", "inl_uncal"):
+        assert results[name] == pytest.approx(expected, abs=1e-9)

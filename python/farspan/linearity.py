@@ -19,8 +19,10 @@ class Linearity:
     lsb: float
     offset: float
 
-    def worst_inl(self):
-        return signed_worst(self.codes, self.inl)
+    def worst_inl(self, first=0):
+        """The INL farthest from zero at codes from first on."""
+        kept = self.codes >= first
+        return signed_worst(self.codes[kept], self.inl[kept])
 
     def worst_dnl(self):
         # dnl[i] belongs to the transition from codes[i] - 1 to codes[i], and code 0 has none

@@ -227,9 +227,9 @@ def write_results(run_dir, levels, trims):
         for bit, code in zip((8, 9, 10, 11), trims):
             out.write(f"{bit},{code}\n")
     return {
-        "inl_1v0": fit_1v0.worst_inl()[1],
-        "inl_0v5": fit_0v5.worst_inl()[1],
-        "inl_uncal": fit_uncal.worst_inl()[1],
+        "inl_1v0": fit_1v0.worst_inl(MSB_CODES[0])[1],
+        "inl_0v5": fit_0v5.worst_inl(MSB_CODES[0])[1],
+        "inl_uncal": fit_uncal.worst_inl(MSB_CODES[0])[1],
         "dnl_1v0": dnl_1v0,
     }
 
