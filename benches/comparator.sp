@@ -1,6 +1,6 @@
 FarSpanRefDac comparator with the buffer and its low-pass in front
 
-.param ltop=42 lbot=42 step=0 jump=0 tfast=4u taz=10u first=9u period=10u decisions=5 blanking=1u
+.param ltop=42 lbot=42 step=0 jump=0 tfast=4u taz=12u first=9u period=10u decisions=5 blanking=1u
 .param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)}
 
 * gear, because the trapezoidal rule can step the latch across its regeneration

@@ -75,7 +75,7 @@ bstore store 0 v = v(xcmp.vf) - v(xcmp.vfd) - v(xcmp.g1p) + v(xcmp.g1n)
 set num_threads=1
 option sparse
 let lsb = 244.14u
-let taz = 10u
+let taz = 12u
 let tfast = 4u
 set delays = ( 9e-6 19e-6 29e-6 39e-6 49e-6 )
 

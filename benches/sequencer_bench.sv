@@ -3,7 +3,7 @@
 module sequencer_bench;
 
   localparam real PERIOD = 2000.0;
-  localparam int  DONE_CYCLE = 124;
+  localparam int  DONE_CYCLE = 128;
   localparam int  DONE_LIMIT = 200;
   // every case file has vref_v 0.5, nominal trims (0.5 LSB a step) and an ideal buffer
   localparam real LSB = 0.5 / 4096.0;

@@ -18,9 +18,9 @@ abridge_out [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_1
 * The looser truncation and relative tolerances and KLU more than halve the run time.
 set xtrtol=30
 save v(vout) v(done) i(vdd) v(calen) v(az) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
-* DONE is expected at cycle 124; a later DONE leaves the last codes outside the run, and their
+* DONE is expected at cycle 128; a later DONE leaves the last codes outside the run, and their
 * measures then fail the run
-let tstop = 3u + 2u * 126 + 2u + 18 * 4u
+let tstop = 3u + 2u * 130 + 2u + 18 * 4u
 option klu reltol=4e-3
 tran 100n $&tstop
 * waveform for the datasheet's calibration plot, in the run's folder

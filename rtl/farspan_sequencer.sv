@@ -23,7 +23,7 @@ module farspan_sequencer (
 
   // at ss_cold the buffer slews into the input network for about 1.5 us of the fast phase
   localparam int FAST_CYCLES = 2;
-  localparam int SETTLE_CYCLES = 3;
+  localparam int SETTLE_CYCLES = 4;
   localparam int DECISION_CYCLES = 5;
 
   typedef enum logic [2:0] {

@@ -37,10 +37,10 @@ xpm nb pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 xnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the later tails
 xnoff nb calb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input low-pass, tau 2 us on cf while judging and 3 us with cin while auto-zeroing
+* input low-pass, tau 2.6 us on cf while judging and 3.9 us with cin while auto-zeroing
 xsfn VIN sel vs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ transmission gate well below rf over 0.06 to 1 v
 xsfp VIN selb vs VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrf vs vf VSS sky130_fd_pr__res_high_po w=1.41 l=43 $ 10 k
+xrf vs vf VSS sky130_fd_pr__res_high_po w=1.41 l=56 $ 13 k, narrows the band of vout noise that each sample takes
 xcf vf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157 $ 200 pf, sets the filter kt/c
 xcin vf g1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79 mult=79 $ 100 pf offset store, in series with cf it sets the auto-zero kt/c
 
@@ -51,7 +51,7 @@ xbfp vs fastb vf VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 * dummy side, a copy of the input network from vss, so that common-mode currents into the input
 * capacitors drop the same voltage on both sides
 xsfd VSS sel vsd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=43
+xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=56
 xbfdn vsd fast vfd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbfdp vsd fastb vfd VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcfd vfd VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157
@@ -64,7 +64,7 @@ cwvs vs VSS 10f $ wire estimate
 cwvsd vsd VSS 10f $ wire estimate
 
 * first stage, low-threshold pfet pair with its well on the common source, for headroom at ss_cold
-xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 m=10 mult=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 ua
+xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 m=20 mult=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 ua, only while calibrating, lowers the sampled noise of the pair
 xm1p D1P g1p s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1000 um2 against flicker noise
 xm1n D1N g1n s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Diode loads with cross-coupled devices of 12/13 their size: the difference gain is near 30,
