@@ -39,13 +39,14 @@ module whole_stimulus (
     else if (done) since_done <= since_done + 1;
   end
 
+  assign shift = 6'd8 * (6'(!sequencer.search[0][4]) + 6'(!sequencer.search[1][4])
+                         + 6'(!sequencer.search[2][4]) + 6'(!sequencer.search[3][4]));
+
   // the span pin is driven from here, so that it drops on the clock edge that registers the
   // first 0.5 V code
   always_comb begin
     slot = since_done / HOLD_CYCLES;
     if (slot >= CODES) slot = CODES - 1;
-    shift = 6'd0;
-    for (int i = 0; i < 4; i++) if (!sequencer.search[i][4]) shift += 6'd8;
     code = done ? schedule[slot] + (moved[slot] ? 12'(shift) : 12'd0) : '0;
     span_drive = !(done && since_done > HOLD_CYCLES * FIRST_HALF_SPAN_CODE);
   end
