@@ -64,7 +64,7 @@ cwvs vs VSS 10f $ wire estimate
 cwvsd vsd VSS 10f $ wire estimate
 
 * first stage, low-threshold pfet pair with its well on the common source, for headroom at ss_cold
-xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 m=20 mult=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 ua, only while calibrating, lowers the sampled noise of the pair
+xt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 m=10 mult=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 ua
 xm1p D1P g1p s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1000 um2 against flicker noise
 xm1n D1N g1n s1 s1 sky130_fd_pr__pfet_01v8_lvt w=50 l=2 m=10 mult=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Diode loads with cross-coupled devices of 12/13 their size: the difference gain is near 30,
