@@ -6,8 +6,8 @@ rref vrefs vref 0.1
 rrefn vrefn 0 0.1
 
 * reference trunks to the ladder's star points, as in farspan_core
-rtrunkref vref vref_star sky130_fd_pr__res_generic_m4 w=25 l=12
-rtrunkrefn vrefn vrefn_star sky130_fd_pr__res_generic_m4 w=25 l=12
+rtrunkref vref vref_star sky130_fd_pr__res_generic_m4 w=60 l=12
+rtrunkrefn vrefn vrefn_star sky130_fd_pr__res_generic_m4 w=60 l=12
 
 * code inputs behind 200 ohm, logic levels set by the control section
 vin0 in0_s 0 dc 0

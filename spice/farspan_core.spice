@@ -8,9 +8,9 @@
 xbias IBIAS VREF IBUF ICMP ITR8 ITR9 ITR10 ITR11 RT RT VDD VSS farspan_bias
 
 * reference trunks from the pins to the ladder's star points, met4 estimates until the top level
-* is drawn, 0.022 ohm at 27 c and 0.029 ohm at 125 c
-rtrunkref VREF vref_star sky130_fd_pr__res_generic_m4 w=25 l=12
-rtrunkrefn VREFN vrefn_star sky130_fd_pr__res_generic_m4 w=25 l=12
+* is drawn, 0.0093 ohm at 27 c and 0.0124 ohm at 125 c, inside the trunk's 0.015 ohm
+rtrunkref VREF vref_star sky130_fd_pr__res_generic_m4 w=60 l=12
+rtrunkrefn VREFN vrefn_star sky130_fd_pr__res_generic_m4 w=60 l=12
 
 * ladder and leg drivers
 xladder LOUT N8 N9 N10 vref_star vrefn_star VSS H0 L0 H1 L1 H2 L2 H3 L3 H4 L4 H5 L5 H6 L6 H7 L7 H8 L8 H9 L9 H10 L10 H11 L11 HT LT farspan_ladder
