@@ -36,7 +36,7 @@ build/tables/gmid.csv: python/farspan/tables.py | build/.setup
 	$(PYTHON) -m farspan.tables --out build/tables --jobs $(JOBS)
 
 # every drawn cell; the benches simulate each one extracted
-DRAWN = farspan_ladder farspan_driver farspan_bias
+DRAWN = farspan_ladder farspan_driver farspan_bias farspan_trim
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)

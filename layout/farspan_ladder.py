@@ -14,11 +14,11 @@ import sys
 import gdstk
 import numpy
 
-from primitives import CUT, LAYERS, METAL_HOT, SHEET, Layout, snap
+from primitives import CUT, LAYERS, METAL_HOT, RES_UNIT_HEAD, RES_UNIT_W, SHEET, Layout, res_unit, snap
 
 # unit resistor
-UNIT_W = 5.73
-HEAD = 2.08
+UNIT_W = RES_UNIT_W
+HEAD = RES_UNIT_HEAD
 PITCH = 6.5
 SIDE_UNITS = 37
 
@@ -159,29 +159,6 @@ def leg_halves(leg):
     if ladder in TOP_NODES:
         return [(f"ru{leg}", ladder, middle, upper), (f"rl{leg}", switched, middle, lower)]
     return [(f"ru{leg}", middle, ladder, upper), (f"rl{leg}", middle, switched, lower)]
-
-
-def draw_unit(lay, xc, length):
-    """Returns the resistance of one head's cuts from li to met2."""
-    half = UNIT_W / 2
-    lay.rect("poly", xc - half, -HEAD, xc + half, length + HEAD)
-    lay.rect("polyres", xc - half, 0, xc + half, length)
-    for y0, y1 in ((length, length + HEAD), (-HEAD, 0)):
-        body_edge = length if y0 == length else 0
-        sign = 1 if y0 == length else -1
-        for i in range(8):
-            x = xc - 2.58 + 0.71 * i
-            lay.rect("licon", x, body_edge, x + 0.19, body_edge + sign * 2.0)
-        lay.rect("li", xc - half, body_edge - sign * 0.08, xc + half, body_edge + sign * HEAD)
-        for i in range(16):
-            for j in range(6):
-                x = xc - 2.785 + 0.36 * i
-                y = body_edge + sign * (0.01 + 0.36 * j)
-                lay.rect("mcon", x, y, x + 0.17, y + sign * 0.17)
-        lay.rect("met1", xc - 2.845, body_edge - sign * 0.025, xc + 2.845, body_edge + sign * 2.02)
-        via1 = lay.cuts("via1", xc - 2.7, body_edge + sign * 0.1, xc + 2.7, body_edge + sign * 1.95)
-        lay.rect("met2", xc - 2.8, body_edge + sign * 0.05, xc + 2.8, body_edge + sign * 2.0)
-    return CUT["mcon"] / 96 + CUT["via1"] / via1
 
 
 def draw_switch(lay, x0, y0, flip, leg):
@@ -339,7 +316,7 @@ def build(name):
     head_ohm = {}
     lengths = []
     for unit, (x, top, bottom, length) in units.items():
-        head_ohm[unit] = draw_unit(lay, x, length)
+        head_ohm[unit] = res_unit(lay, x, length)
         lengths.append(length)
     x_first = unit_x(-1, SIDE_UNITS + 1) - UNIT_W / 2
     x_last = unit_x(1, SIDE_UNITS + 1) + UNIT_W / 2

@@ -143,3 +143,33 @@ def poly_contact(lay, xc, yc, gate=0.15):
     lay.rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
     lay.rect("li", xc - 0.085, yc - 0.165, xc + 0.085, yc + 0.165)
     lay.rect("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+
+
+# res_high_po unit of the ladder and of the bias's replica: 5.73 um wide, heads of 2.08 um
+RES_UNIT_W = 5.73
+RES_UNIT_HEAD = 2.08
+
+
+def res_unit(lay, xc, length):
+    """A res_high_po unit standing on y = 0, body up to length, contacted up to met2 at both heads.
+
+    Returns the resistance of one head's cuts from li to met2."""
+    half = RES_UNIT_W / 2
+    lay.rect("poly", xc - half, -RES_UNIT_HEAD, xc + half, length + RES_UNIT_HEAD)
+    lay.rect("polyres", xc - half, 0, xc + half, length)
+    for y0, y1 in ((length, length + RES_UNIT_HEAD), (-RES_UNIT_HEAD, 0)):
+        body_edge = length if y0 == length else 0
+        sign = 1 if y0 == length else -1
+        for i in range(8):
+            x = xc - 2.58 + 0.71 * i
+            lay.rect("licon", x, body_edge, x + 0.19, body_edge + sign * 2.0)
+        lay.rect("li", xc - half, body_edge - sign * 0.08, xc + half, body_edge + sign * RES_UNIT_HEAD)
+        for i in range(16):
+            for j in range(6):
+                x = xc - 2.785 + 0.36 * i
+                y = body_edge + sign * (0.01 + 0.36 * j)
+                lay.rect("mcon", x, y, x + 0.17, y + sign * 0.17)
+        lay.rect("met1", xc - 2.845, body_edge - sign * 0.025, xc + 2.845, body_edge + sign * 2.02)
+        via1 = lay.cuts("via1", xc - 2.7, body_edge + sign * 0.1, xc + 2.7, body_edge + sign * 1.95)
+        lay.rect("met2", xc - 2.8, body_edge + sign * 0.05, xc + 2.8, body_edge + sign * 2.0)
+    return CUT["mcon"] / 96 + CUT["via1"] / via1

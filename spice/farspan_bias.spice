@@ -17,8 +17,8 @@ xnlb oa la VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xcomp oa VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3 pf dominant pole, 75 deg of margin at 1.7 mhz
 
 * replica of the ladder unit, two of its segments in series for 4 r
-xrr1 RT rm VSS sky130_fd_pr__res_high_po w=5.73 l=175.205
-xrr2 rm VSS VSS sky130_fd_pr__res_high_po w=5.73 l=175.205
+xrr1 RT rm VSS sky130_fd_pr__res_high_po w=5.73 l=175.35
+xrr2 rm VSS VSS sky130_fd_pr__res_high_po w=5.73 l=175.35
 
 * reference current, vref / 4 r
 xnv d oa VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32 ; 32 units of the itr11 current

@@ -68,7 +68,4 @@ xihan node_gateh DH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xihbp vss_gateh node_gateh VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xihbn vss_gateh node_gateh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-cwnode NODE VSS 5f
-
 .ends farspan_trim
