@@ -134,25 +134,13 @@ foreach k 8 9 10
   echo "ladder_ratio_$k = $&ratio"
 end
 
-* trim cells: each steering switch's current with every cell on, and with every cell off
+* trim cells: the switches' leakage with every cell off, then each cell's switches with every
+* cell on; the agree bench writes the probes, which depend on the netlist's device names
 op
-foreach node 8 9 10 11
-  let off = 0
-  foreach cell 1 2 4 8 16 h
-    let off = off + @m.xcore.xtrim{$node}.xp{$cell}.msky130_fd_pr__pfet_01v8[id]
-  end
-  echo "trim{$node}_off_a = $&off"
-end
+* off currents
 alter vcells dc = $&supply
 op
-foreach node 8 9 10 11
-  foreach cell 1 2 4 8 16
-    let current = @m.xcore.xtrim{$node}.xp{$cell}.msky130_fd_pr__pfet_01v8[id]
-    echo "trim{$node}_cell{$cell}_a = $&current"
-  end
-  let current = @m.xcore.xtrim{$node}.xph.msky130_fd_pr__pfet_01v8[id]
-  echo "trim{$node}_half_a = $&current"
-end
+* cell currents
 alter vcells dc = 0
 
 * buffer transfer at gain 2 and gain 1, five ladder levels over codes 256 to 4095

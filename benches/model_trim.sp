@@ -23,28 +23,19 @@ vnode9 node9 0 0.25
 vnode10 node10 0 0.25
 vnode11 node11 0 0.25
 
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15 klu
 
 .control
 set num_threads=1
 
 * Each bias operating point takes hundreds of iterations, so the cells are not switched one at a
-* time: the node current with every cell off, then each cell's steering switch with every cell on.
+* time: the switches' leakage into each node with every cell off, then each cell's switches with
+* every cell on. The model bench writes the probes, which depend on the netlist's device names.
 op
-foreach node 8 9 10 11
-  let off = i(vnode$node)
-  echo "trim{$node}_off_a = $&off"
-end
+* off currents
 alter vcells dc = $&v(vdd)
 op
-foreach node 8 9 10 11
-  foreach cell 1 2 4 8 16
-    let current = @m.xt{$node}.xp{$cell}.msky130_fd_pr__pfet_01v8[id]
-    echo "trim{$node}_cell{$cell}_a = $&current"
-  end
-  let current = @m.xt{$node}.xph.msky130_fd_pr__pfet_01v8[id]
-  echo "trim{$node}_half_a = $&current"
-end
+* cell currents
 .endc
 
 .end

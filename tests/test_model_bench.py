@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from farspan.model_bench import (BenchError, clipped, msb_codes, msb_dnl, parameter_names, read_figures,
-                                 run_model, transfer, write_parameters, write_results)
+                                 run_model, transfer, trim_probes, trim_switches, write_parameters,
+                                 write_results)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -146,3 +147,49 @@ def test_inl_figures_start_at_code_256(tmp_path, code, expected):
     results = write_results(tmp_path, levels, [0, 0, 0, 0])
     for name in ("inl_1v0", "inl_0v5", "inl_uncal"):
         assert results[name] == pytest.approx(expected, abs=1e-9)
+
+
+TRIM_NETLIST = """.subckt farspan_trim NODE IREF D1 D2 D4 D8 D16 DH VDD VSS
+X0 tail16 IREF mid16 VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+X9 NODE node_gate16 tail16 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X15 tail8 node_gate8 NODE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X16 node_gate8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X20 VSS vss_gate8 tail8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X21 NODE node_gate8 tail8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X30 NODE node_gate4 tail4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X31 NODE node_gate2 tail2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X32 tail1 node_gate1 NODE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+X33 NODE node_gateh tailh VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+Cw54 NODE node_gate2 1.2708e-16
+.ends
+.subckt farspan_ladder OUT
+X1 NODE node_gate1 a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
+.ends
+"""
+
+
+# the switches into NODE, whichever side an extracted device calls its drain; the steering switch
+# to VSS, the inverter, a capacitor and a device of another cell stay out
+def test_trim_switches_found_on_either_side(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TRIM_NETLIST)
+    switches = trim_switches(netlist)
+    assert switches == {"cell1": ["x32"], "cell2": ["x31"], "cell4": ["x30"], "cell8": ["x15", "x21"],
+                        "cell16": ["x9"], "half": ["x33"]}
+    lines = trim_probes(switches, "xcore.xtrim{node}", "on")
+    assert ("let current = @m.xcore.xtrim8.x15.msky130_fd_pr__pfet_01v8[id] + "
+            "@m.xcore.xtrim8.x21.msky130_fd_pr__pfet_01v8[id]") in lines
+    assert 'echo "trim11_half_a = $&current"' in lines and len(lines) == 4 * 6 * 2
+    off = trim_probes(switches, "xt{node}", "off")
+    assert len(off) == 8 and off[1] == 'echo "trim8_off_a = $&current"' and off[0].count("[id]") == 7
+
+
+@pytest.mark.parametrize("text, message", [
+    (TRIM_NETLIST.replace("X33 NODE node_gateh", "X33 VSS node_gateh"), "no switch into NODE for trim half"),
+    (TRIM_NETLIST.split(".subckt farspan_ladder")[0].replace("farspan_trim", "farspan_bias"), "no farspan_trim"),
+])
+def test_trim_without_its_switches_fails(tmp_path, text, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        trim_switches(netlist)

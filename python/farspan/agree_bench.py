@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from farspan.model_bench import (ROOT, VREF, BenchError, msb_codes, msb_dnl, run_model, signoff_run,
-                                 simulate, simulated_views, transfer, views_note, write_parameters)
+                                 simulate, simulated_views, transfer, trim_probes, trim_switches, views_note,
+                                 write_parameters)
 
 BITS = (8, 9, 10, 11)
 # the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
@@ -97,9 +98,12 @@ def main():
 
     # model inputs from the same instances, with the logic from sources
     core = probed_core(run_dir / "farspan_core_probed.spice")
+    switches = trim_switches(netlist)
     inputs = simulate("benches/agree_model.sp", run_dir, header, netlist, settle=True,
                       extra=probes(segment, "model"),
-                      includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES)
+                      includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES,
+                      inserts={"* off currents": trim_probes(switches, "xcore.xtrim{node}", "off"),
+                               "* cell currents": trim_probes(switches, "xcore.xtrim{node}", "on")})
     same_draw(whole, inputs)
     values = dict(inputs, vref_v=VREF, comparator_static_v=0.0, comparator_noise_v=0.0, seed=0)
     parameters = run_dir / "model_parameters.txt"

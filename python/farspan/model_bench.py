@@ -124,7 +124,7 @@ def deck_text(deck, header, netlist, includes=None):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
 
 
-def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=None, nodes=None):
+def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=None, nodes=None, inserts=None):
     """Runs a deck of benches/ at the corner and sample; returns its figures.
 
     With settle, the circuit's operating point is solved first and given to the deck as .nodeset.
@@ -132,9 +132,14 @@ def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=No
     the comparator), and with a .nodeset they converge directly, to the same solution. nodes
     limits the .nodeset to the nodes that it matches, because in a large circuit each .nodeset
     slows every matrix load. Lines in extra go at the end of the control section, and includes
-    replaces includes of the deck.
+    replaces includes of the deck. inserts maps a comment line of the deck's control section to the
+    lines that take its place.
     """
     text = deck_text(deck, header, netlist, includes)
+    for marker, lines in (inserts or {}).items():
+        if text.count(f"\n{marker}\n") != 1:
+            raise BenchError(f"{deck} must hold the line {marker!r} once")
+        text = text.replace(f"\n{marker}\n", "\n" + "\n".join(lines) + "\n")
     name = Path(deck).stem
     start, end = text.index("\n.control"), text.index("\n.endc")
     if settle:
@@ -148,6 +153,52 @@ def simulate(deck, run_dir, header, netlist, settle=False, extra=(), includes=No
         text = text[:end] + "\n" + "\n".join(extra) + text[end:]
     path = run_dir / f"{name}.sp"
     return read_figures(run_deck(text, path), path.with_suffix(".log"))
+
+
+TRIM_CELLS = {"cell1": "node_gate1", "cell2": "node_gate2", "cell4": "node_gate4", "cell8": "node_gate8",
+              "cell16": "node_gate16", "half": "node_gateh"}
+TRIM_NODES = (8, 9, 10, 11)
+
+
+def trim_switches(netlist):
+    """The pfets that steer each trim cell into NODE, from the netlist's farspan_trim, schematic or
+    extracted: {cell: [device]}."""
+    inside = False
+    switches = {cell: [] for cell in TRIM_CELLS}
+    gates = {gate: cell for cell, gate in TRIM_CELLS.items()}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "farspan_trim"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0][0] in "xX":
+            drain, gate, source = words[1:4]
+            if gate in gates and "NODE" in (drain, source):
+                switches[gates[gate]].append(words[0].lower())
+    if not inside:
+        raise BenchError(f"{netlist} holds no farspan_trim")
+    missing = [cell for cell, devices in switches.items() if not devices]
+    if missing:
+        raise BenchError(f"{netlist}: no switch into NODE for trim {', '.join(missing)}")
+    return switches
+
+
+def trim_probes(switches, instance, state):
+    """Control lines that print each trim's cell currents (state "on") or their sum (state "off"),
+    read from the steering switches; instance holds {node}, the trim's path. ngspice gives a
+    conducting pfet's drain current as positive whichever side an extracted device calls its drain."""
+    lines = []
+    for node in TRIM_NODES:
+        path = instance.format(node=node)
+        terms = {cell: " + ".join(f"@m.{path}.{device}.msky130_fd_pr__pfet_01v8[id]" for device in devices)
+                 for cell, devices in switches.items()}
+        if state == "off":
+            lines += [f"let current = {' + '.join(terms.values())}", f'echo "trim{node}_off_a = $&current"']
+        else:
+            for cell, term in terms.items():
+                lines += [f"let current = {term}", f'echo "trim{node}_{cell}_a = $&current"']
+    return lines
 
 
 def write_parameters(path, values):
@@ -279,7 +330,10 @@ def main():
 
     values = {"vref_v": VREF, "seed": seed}
     values.update(simulate("benches/model_ladder.sp", run_dir, header, netlist))
-    values.update(simulate("benches/model_trim.sp", run_dir, header, netlist))
+    switches = trim_switches(netlist)
+    values.update(simulate("benches/model_trim.sp", run_dir, header, netlist,
+                           inserts={"* off currents": trim_probes(switches, "xt{node}", "off"),
+                                    "* cell currents": trim_probes(switches, "xt{node}", "on")}))
     values.update(simulate("benches/model_comparator.sp", run_dir, header, netlist, settle=True))
     parameters = run_dir / "model_parameters.txt"
     write_parameters(parameters, values)
