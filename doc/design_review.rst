@@ -266,3 +266,126 @@ was changed as below.
      - The output branch carries 170 uA, which leaves about 53 uA in the output nfet at full scale
        with the bias 10 % low at ss_cold and ff_hot.
      - ``loop`` bench (``chord_dev_lsb``, ``buf_idd_fs_ua``).
+
+Review of the design with the ladder drawn
+------------------------------------------
+
+The landed design, with the ladder drawn and the model, sequencer bench and flow in place, was read
+again as at a design review: every block's netlist and bench, the ladder's layout script and GDS,
+the model, the sequencer and its flow. Runs that CI does not make were added: the whole circuit at
+ss_cold and at tt, 125 C, 1.98 V with another mismatch seed, every block bench at six points off
+the corners, the model's yield at ff_hot over 60 draws, and mutants of the model and the RTL. The
+findings and their repairs follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A bit calibrated to a negative trim code injects its 16-cell while the bit is off, so each
+       negative trim adds 8 LSB (1.95 mV on the 1.0 V span) of output offset at every code. A
+       draw at tt, 125 C, 1.98 V with all four trims negative gave 9.1 mV.
+     - serious
+     - In normal operation the sequencer applies the code less 8 for each negative trim, so the
+       16-cells' offset is taken back in the ladder. Codes below 8 times the number of negative
+       trims (at most 32) clamp at the output of code 0 plus that offset. The whole bench moves
+       the codes of each MSB transition by the same shift and prints ``code_shift``.
+     - Row ``offset_calibrated`` (within 3 mV at every corner with both draws); sequencer bench
+       case ``all_negative`` (four negative trims, the code at the legs and the output).
+   * - D2
+     - RST_N was released asynchronously at every flop. Yosys recodes the state machine one-hot,
+       and a release that reaches the IDLE and START flops on either side of a clock edge leaves
+       no state set, so DONE never rises. The SDC timed RST_N as a synchronous input, which hid it.
+     - serious
+     - A two-flop reset synchroniser (asserted at once, released on the clock) drives every flop,
+       and RST_N has no input delay in the SDC, so its release is timed at the synchroniser. DONE
+       comes two cycles later.
+     - Sequencer bench case ``release_phases`` (release at eight phases of the clock, the same
+       count and codes from each); rows ``flow_setup`` and ``flow_hold``; row ``done``.
+   * - D3
+     - The drawn ladder's wire resistance was counted only in part (4.5 ohm in each MSB leg and up
+       to 6.7 ohm in the lower legs, against 0.3 to 0.5 ohm taken out of the legs), without the
+       series units' stubs, the node-track runs, the head stubs and metal's rise at 125 C. A
+       nodal solve gave bit 11 a built-in +0.9 LSB at 27 C and +1.2 LSB at 125 C. The
+       capacitance-only extraction sees none of it.
+     - serious
+     - LADDER_FIX
+     - The layout script's nodal solve at 27 C and 125 C, which fails on a bit's weight error over
+       its budget; ``make layout`` in CI.
+   * - D4
+     - The met5 pin pad shared 0.026 ohm of each rail inside the cell (0.034 ohm at 125 C) and the
+       trunk in ``farspan_core`` 0.022 to 0.029 ohm, about 0.06 ohm against the 0.03 ohm budget,
+       at 0.63 LSB of INL per shared ohm.
+     - moderate
+     - RAIL_FIX
+     - The layout script at 125 C; the trunk lines of ``farspan_core`` and the ladder bench.
+   * - D5
+     - The rail routing's met3 jogs, met4 risers and met5 pads covered 6 to 84 % of the units in
+       slots 25 to 47, and mirrored copies differed (ru7a 53 % against ru7b 0 %).
+     - moderate
+     - COVER_FIX
+     - The layout script computes each unit's covered fraction and fails unless all are alike.
+   * - D6
+     - Decision noise at ff_hot stayed at 25.6 uV against 24 uV, its third recorded attempt was an
+       estimate, and the model's yield at ff_hot was 59 of 60 draws while CI ran the yield at tt
+       only. One row covered every corner, so a regression at tt would have passed.
+     - moderate
+     - Three more attempts were run at ff_hot (``doc/attempts``): one more slow settling cycle
+       (25.39 uV), a 13 kohm input filter with it (24.38 uV, kept) and a 200 uA preamplifier
+       (24.16 uV, taken back for its 0.091 LSB static error at ss_cold). The row is split, so
+       tt and ss_cold gate CI and ff_hot stands open with its best figure, and the yield row
+       runs at ff_hot over 100 draws beside the one at tt.
+     - Rows ``decision_noise`` (tt, ss_cold), ``decision_noise_ff_hot`` (out of reach),
+       ``dnl_msb_yield`` and ``dnl_msb_yield_ff_hot``.
+   * - D7
+     - At ff, 125 C with the resistors high, the buffer's output nfet is in triode at code 256
+       (62 mV across it, a stage gain of about 1.2) and the fold's cascode is near the edge of
+       saturation at full scale. The loop gain falls to about 6,700 and 9,000 at the two ends
+       against 36,000 at mid-scale, which bows the transfer by 0.13 to 0.16 LSB.
+     - moderate
+     - BUFFER_FIX
+     - Row ``chord_deviation``; ``make crossings`` (``doc/crossings.rst``).
+   * - D8
+     - The step, noise and ladder benches tied VREFN to an ideal 0 V source, left N8 to N10
+       without their trims and drove the code bits from ideal sources. The trim bench loaded each
+       trim at 0.25 V only, so its compliance with N11 at 0.5 V and 1.62 V was never shown. The
+       step bench measured settling against the level 3.9 us after the edge and stepped the
+       calibration state while the input filter was still charging.
+     - moderate
+     - Step and noise run on ``farspan_core`` with the whole bench's sources (VREFN returned
+       through 0.1 ohm and the trunk, code bits and controls through 200 ohm with 1 ns edges).
+       The ladder bench has the trunks, the VREFN return, the trims at code 0 and the buffer's
+       pair as next stages. The trim bench sweeps the node over its real range. Settling is
+       measured against the mean of the last microsecond of an 8 us hold, whose drift is
+       printed, and the calibration-state step starts 18 us after CALEN.
+     - ``step``, ``noise``, ``ladder`` and ``trim`` benches at every corner.
+   * - D9
+     - Four slips made at once in the model (the rail term's sign, the factor 2 of the cross
+       admittance, the sign of the buffer knot's slope, the sign of the static error) passed every
+       test. The agree bench printed one resistor from both netlists and compared nothing. The
+       extractor set the first code's DNL to zero, so from code 256 it never saw bit 8's
+       transition. The sequencer bench never calibrated with SPAN low, and the reset test watched
+       11 cycles. The model and agree benches printed "extracted ladder" on a schematic run.
+     - moderate
+     - Known-answer tests of the model against an independent nodal solve with both rails and
+       cross terms, a buffer with offset and knots of both signs, and a static error of either
+       sign. The agree bench fails when the two netlists give a ladder unit or a resistor late
+       in the netlist different values. The DNL of the first fitted code is taken from the code
+       below, the model bench uses the extractor, and the best fit is tested on a known bow.
+       Sequencer case ``span_low``. The reset test runs to DONE and one cycle past it with DEC
+       from a fixed pattern. Both benches print which cells were extracted.
+     - ``tests/test_model_paths.py`` (each of the four slips fails it), ``tests/test_linearity.py``,
+       ``tests/test_agree_bench.py``, ``sequencer_bench`` and ``sequencer_reset`` rows.
+   * - D10
+     - ``make whole`` in a fresh clone stopped after 3 s, because it built the RTL but not the
+       ladder's layout.
+     - serious
+     - ``make whole`` depends on every drawn cell's layout, and a test plans ``make whole`` in a
+       fresh copy of the tree and fails unless it builds every layout that
+       ``signoff/farspan.toml`` names.
+     - ``tests/test_make.py``.

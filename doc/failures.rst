@@ -212,11 +212,12 @@ Decision noise at ff_hot, three attempts
    fast phase could not settle) and 34.9 uV at ff_hot. Attempt 2 lowered VOUT's own noise during
    calibration (buffer tail 35 uA, three times the pair area, 10 kohm feedback resistors), from
    58 to 39 nV/rtHz white at ff_hot, and the row fell to 20.8 uV at tt, 17.6 uV at ss_cold and
-   25.6 uV at ff_hot. Attempt 3 weighed a slower filter: 30 % more filter resistance would take
-   about 1.5 uV off at ff_hot but double the filter lag at ss_cold, where the static error is
-   already 0.040 LSB, so it was not taken. At ff_hot the VOUT terms are 15.2 uV (judge sample) and
-   14.3 uV (held sample), the preamplifier's sampled noise 11.0 uV and its judge-state noise
-   7.7 uV. The row stays open at ff_hot with its best figure of 25.6 uV.
+   25.6 uV at ff_hot. A slower filter was then weighed on paper only, which is not a recorded
+   attempt. Three more attempts were run at ff_hot (``doc/attempts``): a fourth slow settling
+   cycle per bit gave 25.39 uV, a 13 kohm input filter with it 24.38 uV (kept, with 0.061 LSB of
+   static error at ss_cold), and a 200 uA preamplifier 24.16 uV, which was taken back because its
+   static error at ss_cold reached 0.091 LSB. The row is met at tt and ss_cold and stays open at
+   ff_hot with its best figure of 24.38 uV, in a row of its own.
 
 Integration
 -----------
@@ -332,3 +333,57 @@ CI over its time budget with the model fault on inl_model
    cores, so the model fault aimed at inl_model reran its 200 draws in 974 s. The fault now aims at
    inl_model_corners (four draws at ss_cold and at ff_hot), which caught it in 50 s of fault time,
    and the run took 18 min 14 s.
+
+Review repairs and the trim path
+--------------------------------
+
+Model INL taken from every code
+   After the model bench's transfer began to use the extractor over all 4096 codes, its INL figures
+   came from codes 0 to 4095 and read 435 LSB at ff_hot, where the codes below the clamp lie far
+   from the line. The figures are the worst INL from code 256 on, and a test puts a 3 LSB error at
+   code 10 and at code 300.
+
+A ladder redrawn under a running bench
+   A model run at ff_hot read bit 1 at 218 LSB, because the ladder's GDS in the work tree was being
+   redrawn while the bench ran. Runs that judge a design are made in a separate work tree of a
+   commit.
+
+Step and noise decks without the core
+   The first step and noise decks on ``farspan_core`` stopped with "unknown subckt", because the
+   core is not a listed cell. Each deck includes ``spice/farspan_core.spice`` itself, as the whole
+   bench does.
+
+A preamplifier at twice the current
+   The 200 uA first stage of attempt 5 raised the static error at ss_cold to 0.091 LSB against
+   0.08 LSB, and was taken back.
+
+A comparator fault that the model did not see
+   The first circuit fault for the model left the dummy side's filter resistor at 10 kohm. It gave
+   a static error of 0.005 LSB in the model bench's short deck, which the model absorbs. The fault
+   kept is a first-stage auto-zero switch ten times too wide on the input side, whose channel
+   charge gives about 23 LSB of static error.
+
+Replica check against a ladder that changed
+   The bias script compared its copy of the ladder's unit with the ladder script, and failed once
+   the ladder's units took several lengths. The unit is now one drawing primitive of both, and
+   the replica takes the length of the ladder's series units.
+
+Drawn ladder
+   Widening the switch stubs to 4 um across a channel shorted them to the head stubs beside them.
+   The length tuning crept upward while its target was the largest series value, and now has a
+   fixed target. The first poly figures came from the generic res_high_po model, while the
+   extraction maps the units to res_high_po_5p73, about 2 % higher per micrometre. The series
+   wire target was first compared with one copy of a pair instead of the pair.
+
+Drawn trim
+   The switch rows' drain buses crossed the array's drain tracks on met2 and shorted every tail
+   (met4 jumpers now cross them). Dummies with their terminals on different nets were not dropped
+   in LVS, so the dummy ring has its own poly tied to VDD. Diffusion lay more than 15 um from a
+   tap (LU.3), so n-well taps run between the array rows and along each switch row. Rows of
+   alternating orientation moved the centroids by 4.4 um, and every row now has one orientation.
+
+Drawn bias and driver
+   The bias's mirror row put RT above net d, so the link from the gate bar shorted them in LVS,
+   and a set iteration made the GDS differ between runs. The driver bench first measured nothing
+   because VDD was not saved for its threshold.
+

@@ -1,15 +1,17 @@
-Decision noise, attempt 3: a slower input filter
-================================================
+Decision noise, attempt 3: one more slow settling cycle
+=======================================================
 
-Change weighed
-   30 % more resistance in the comparator's input filter, which narrows the band of VOUT's noise
-   that the two samples see.
+Change
+   Each bit gets four slow settling cycles in place of three, so the comparator releases its
+   auto-zero 8 us after the fast phase instead of 6 us and DONE comes on cycle 128 (with the reset
+   synchroniser's two cycles). The noise that the fast phase leaves on the held level decays for
+   one more auto-zero time constant.
 
-Basis
-   The ff_hot breakdown of attempt 2, in which the two VOUT samples (15.2 and 14.3 uV) dominate.
-   No run of this change is kept, so its figures are estimates.
+Run
+   ``signoff sim signoff/farspan.toml comparator --corner ff_hot --samples 0 --at taz=12u`` on
+   commit fa3a249, whose comparator is attempt 2's.
 
 Result
-   About 1.5 uV less at ff_hot, against twice the filter's lag after the trial steps at ss_cold,
-   where the static error is already 0.040 LSB of the 0.08 LSB allowed. The change was not taken,
-   and the row stays open at ff_hot with its best figure of 25.6 uV from attempt 2.
+   25.39 uV at ff_hot against 24 uV (``.noise`` estimate). The fast phase's memory fell from about
+   4.0 to 1.8 uV, but the two samples of VOUT through the input filter (19.3 uV as a pair), the
+   preamplifier (13.2 uV) and the filter resistor (9.2 uV) barely moved.

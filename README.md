@@ -5,7 +5,7 @@ start-up. It sets the feedback reference of buck and LDO controllers, so its fig
 accuracy and low-frequency noise. A res_high_po ladder divides a 0.5 V reference, a two-stage Miller
 buffer drives the output at gain 2 (1.0 V span) or gain 1 (0.5 V span), and four signed 5-bit
 current trims correct the weights of bits 8 to 11. An auto-zeroed comparator at the output and a
-SystemVerilog sequencer find the trim codes by successive approximation in 122 clock cycles.
+SystemVerilog sequencer find the trim codes by successive approximation in 128 clock cycles.
 
 ```
  VREF, VREFN ──► farspan_ladder ──── LOUT ──► farspan_buffer ──┬──► VOUT (10 pF ∥ 20 kΩ)
@@ -25,9 +25,9 @@ SystemVerilog sequencer find the trim codes by successive approximation in 122 c
 | VREFN | input | ladder ground, returned apart from VSS |
 | IBIAS | input | 10 uA sunk into an nfet diode |
 | CLK | input | 500 kHz |
-| RST_N | input | low holds the sequencer in reset, the rising edge starts calibration |
+| RST_N | input | asynchronous, low holds the sequencer in reset at once; the release is synchronised to CLK and starts calibration |
 | SPAN | input | 1 selects the 1.0 V span (gain 2), 0 the 0.5 V span |
-| CODE[11:0] | input | registered on the rising CLK edge once DONE is high |
+| CODE[11:0] | input | registered on the rising CLK edge once DONE is high, less 8 for each negative trim (see below) |
 | DONE | output | high once calibration has finished |
 | VOUT | output | into 10 pF in parallel with 20 kohm |
 
@@ -46,12 +46,13 @@ ladder already holds the auto-zero code of bit 8.
 
 | Step | Cycles at 500 kHz | Comparator |
 |---|---|---|
-| Reset release, start | 2 | off |
+| Reset synchroniser | 2 | off |
+| Start | 2 | off |
 | Fast settling of each bit (auto-zero code) | 2 | AZ and FAST asserted, filter resistor bypassed |
-| Slow settling | 3 | AZ asserted, filter at its own time constant |
+| Slow settling | 4 | AZ asserted, filter at its own time constant |
 | Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, STROBE in the second half of the last cycle |
-| Four bits, 4 x (2 + 3 + 5 x 5) | 120 | |
-| DONE asserted on cycle | 122 | |
+| Four bits, 4 x (2 + 4 + 5 x 5) | 124 | |
+| DONE asserted on cycle | 128 | |
 
 The 16-cell of the bit under calibration is steered in offset binary during its own calibration:
 it injects while the bit is off and follows the sign bit of the trial code while the bit is on.
@@ -62,6 +63,16 @@ difference is the same t steps, so the codes found serve normal operation on bot
 
 BLANK opens the comparator's input gate for the first half cycle of a bit's first decision, which
 keeps the glitch of the ladder's step into the judge code out of the filter.
+
+## Normal operation
+
+Once DONE is high, each rising CLK edge registers CODE and applies it to the legs less 8 for each
+negative trim code. A negative trim leaves its 16-cell on while its bit is off, 16 steps or 8 LSB
+at every code, and the 8 codes taken off give that offset back, so the output follows CODE with no
+offset of the trims' making. With n negative trims (0 to 4), codes 0 to 8n all give the output of
+code 8n, and each MSB transition lies 8n codes above its nominal code. The reset is asserted at
+once and released through a two-flop synchroniser, so a release anywhere in the clock period gives
+the same calibration.
 
 ## Model and logic checks
 
