@@ -98,7 +98,7 @@ plot-step: build/.setup layout
 
 # characteristics table and area by block of doc/datasheet.rst, from the runs of make signoff
 DATASHEET_RUNS = --run $(CONFIG) build/signoff/farspan "$(SIGNOFF) run $(CONFIG)" \
-	--run signoff/ladder.toml build/signoff/ladder "$(SIGNOFF) run signoff/ladder.toml"
+	$(foreach config,$(ANALOG),--run $(config) build/signoff/$(basename $(notdir $(config))) "$(SIGNOFF) run $(config)")
 
 datasheet: build/.setup layout
 	$(PYTHON) -m farspan.datasheet $(DATASHEET_RUNS) --pending signoff/pending --command "make datasheet" \

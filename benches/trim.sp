@@ -37,7 +37,7 @@ xt11 node11 itr11 d1 d2 d4 d8 d16 dh vdd 0 farspan_trim
 xr11a node11 mid 0 sky130_fd_pr__res_high_po w=5.73 l=175.3
 xr11b node11 mid 0 sky130_fd_pr__res_high_po w=5.73 l=175.3
 
-.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15 klu
 
 .control
 set num_threads=1

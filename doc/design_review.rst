@@ -314,7 +314,13 @@ findings and their repairs follow.
        nodal solve gave bit 11 a built-in +0.9 LSB at 27 C and +1.2 LSB at 125 C. The
        capacitance-only extraction sees none of it.
      - serious
-     - LADDER_FIX
+     - The script counts every head, stub, via, track and branch, and the switch's own wiring,
+       at 27 C and at 125 C (metal 1.32 times), with the poly of the kit's res_high_po_5p73 model
+       and the switch's on-resistance from the ladder bench. Each leg's two branches are made
+       equal, each series unit's stubs carry the wire that keeps its stage balanced at 125 C, and
+       the unit lengths null the residuals at 27 C. A nodal solve prints each stage's residual and
+       each bit's weight error and fails above 0.02 LSB on bits 0 to 7 and 0.1 LSB on bits 8 to
+       11. Bit 11 is now -0.008 LSB at 27 C and -0.010 LSB at 125 C.
      - The layout script's nodal solve at 27 C and 125 C, which fails on a bit's weight error over
        its budget; ``make layout`` in CI.
    * - D4
@@ -322,13 +328,17 @@ findings and their repairs follow.
        trunk in ``farspan_core`` 0.022 to 0.029 ohm, about 0.06 ohm against the 0.03 ohm budget,
        at 0.63 LSB of INL per shared ohm.
      - moderate
-     - RAIL_FIX
+     - Half the budget each, at 125 C: the pin pads now sit in a central aisle and share
+       0.0129 ohm inside the cell (0.0097 ohm at 27 C), and the trunk estimate in ``farspan_core``
+       is a met4 strap of 60 by 12 um, 0.0124 ohm at 125 C. The script fails above 0.015 ohm.
      - The layout script at 125 C; the trunk lines of ``farspan_core`` and the ladder bench.
    * - D5
      - The rail routing's met3 jogs, met4 risers and met5 pads covered 6 to 84 % of the units in
        slots 25 to 47, and mirrored copies differed (ru7a 53 % against ru7b 0 %).
      - moderate
-     - COVER_FIX
+     - The rails run in the aisle and in bands beside the switches, so no metal from met2 up
+       lies over any unit's body, and the head contacts cover every unit alike (li 0.09 %, met1
+       0.03 %, dummies included).
      - The layout script computes each unit's covered fraction and fails unless all are alike.
    * - D6
      - Decision noise at ff_hot stayed at 25.6 uV against 24 uV, its third recorded attempt was an
@@ -348,7 +358,12 @@ findings and their repairs follow.
        saturation at full scale. The loop gain falls to about 6,700 and 9,000 at the two ends
        against 36,000 at mid-scale, which bows the transfer by 0.13 to 0.16 LSB.
      - moderate
-     - BUFFER_FIX
+     - The input pair is longer (l = 0.5 um), which raises its drain resistance and the
+       first stage's gain at code 256, and the fold's nfet cascodes have half their width, which
+       lowers the fold nodes by 32 mV and gives the cascodes 134 mV against 87 mV of saturation
+       voltage at full scale. The loop gain at 1 Hz roughly doubles at both ends, and the chord
+       deviation is at most 0.029 LSB at the eight crossings. The tail headroom at ss_cold fell
+       from 171 to 130 mV (limit 100 mV).
      - Row ``chord_deviation``; ``make crossings`` (``doc/crossings.rst``).
    * - D8
      - The step, noise and ladder benches tied VREFN to an ideal 0 V source, left N8 to N10

@@ -134,8 +134,10 @@ The model bench writes ``model_parameters.txt`` in this order. The decks are in 
      - ``model_trim.sp``, node held at 0.25 V
    * - ``trimK_cell1_a`` to ``_cell16_a``, ``trimK_half_a``
      - A
-     - current of each cell's steering switch with every cell on
-     - ``model_trim.sp``, with ``farspan_bias``
+     - current of each cell's switches into node K with every cell on
+     - ``model_trim.sp``, with ``farspan_bias``; the bench finds the switches in the netlist's
+       ``farspan_trim`` (each pfet gated by the cell's ``node_gate`` with a terminal on NODE), so
+       that the drawn trim's devices serve as well as the schematic's
    * - ``buffer_in_low_v``, ``buffer_in_high_v``
      - V
      - ladder levels of codes 256 and 4095, the chord's ends
@@ -188,7 +190,9 @@ stops the bench with a message and a non-zero exit. It writes ``model_codes.csv`
    * - ``inl_0v5_lsb``
      - INL after calibration on the 0.5 V span, SPAN dropped after DONE
    * - ``dnl_msb_lsb``
-     - signed worst DNL of codes 256, 512, 1024 and 2048, calibrated with decision noise
+     - signed worst DNL of the four MSB transitions, calibrated with decision noise; the
+       transitions lie at codes 256, 512, 1024 and 2048, moved up by 8 codes for each negative
+       trim because the sequencer applies the code less that many
    * - ``dnl_msb_ok``
      - 1 when all four lie within 0.5 LSB, else 0; row ``dnl_msb_yield`` holds its mean
    * - ``trim_clipped``

@@ -80,18 +80,22 @@ The real-number model in `model/` (equations and parameters in `doc/model.rst`) 
 sequencer's own RTL against the ladder as 13 leg weights and the transimpedances of its nodes, the
 four trims as unit currents, the buffer as its DC transfer at either gain and the comparator as a
 static error with decision noise drawn per decision from a fixed seed. The model bench simulates
-each of those blocks at the corner and mismatch sample of its run (the ladder from its extracted
-layout), then calibrates the model and sweeps all 4096 codes on both spans. The agree bench runs
+each of those blocks at the corner and mismatch sample of its run (every drawn cell from its
+extracted layout), then calibrates the model and sweeps all 4096 codes on both spans. The agree bench runs
 one mismatch draw on transistors, calibration included, and in the model from a netlist with the
 same instances in the same order, and compares the MSB-transition DNL at the transistor run's trim
-codes.
+codes. It fails unless a ladder unit and a resistor late in the netlist have the same value on
+both sides. Known-answer tests hold the model's ladder with both rails against an independent nodal
+solve, its buffer with offset and knots, and the sign of its static error.
 
 The sequencer has a self-checking bench in Icarus (`benches/sequencer_bench.sv`) against the
 model's analog part with preset bit errors: errors of both signs, at both ends of the trim range
 (-8 and +7.5 LSB) and beyond it (10 LSB), trials that cross zero, 24 uV of decision noise, a reset
-in the middle of calibration, CODE changing during calibration and SPAN toggled after DONE. Each
-case prints its own result. The reset test (`benches/sequencer_reset.sv`) holds every input but
-the reset at X from power-up and counts unknown outputs after reset. `flow/run.sh` runs the stock
+in the middle of calibration, CODE changing during calibration, SPAN toggled after DONE, four
+negative trims with the code applied to the legs, the reset released at eight phases of the clock,
+and SPAN low and toggled during calibration. Each case prints its own result. The reset test
+(`benches/sequencer_reset.sv`) holds every input but the reset at X from power-up, drives DEC from
+a fixed pattern after the release, and counts unknown outputs up to one cycle after DONE. `flow/run.sh` runs the stock
 OpenROAD flow on the sequencer (sky130hd, 500 kHz, slow and fast libraries, 5 % derate early and
 late); Yosys reads the RTL through its built-in slang frontend, and the flow's LVS step is not run
 because it fails as installed.
@@ -213,10 +217,16 @@ complement, so the held auto-zero level depends on the trial; the sequencer benc
 The project needs `signoff`, the sign-off command installed on the build machine. Only a run that
 ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason. `signoff/farspan.limits.toml` is an unchanged copy of the locked
-limits, and `signoff/farspan.toml` adds the cells, benches, project rows and the planted circuit
-fault. `signoff/ladder.toml` is the drawn ladder's own configuration (kind analog): Magic and
-KLayout DRC, netgen LVS, capacitance extraction, its term_lsb row on the extracted ladder with gates
-driven from 1 ns sources, and the planted layout fault.
+limits, and `signoff/farspan.toml` adds the cells, benches, project rows and planted faults. Each
+drawn cell has its own configuration of kind analog (Magic and KLayout DRC, netgen LVS, capacitance
+extraction, one row on that block alone at the three corners, and a planted layout fault):
+
+| Configuration | Cell | Row on the extracted cell |
+|---|---|---|
+| `signoff/ladder.toml` | farspan_ladder | term_lsb, gates from 1 ns sources |
+| `signoff/trim.toml` | farspan_trim | gap_steps and half_steps, in the trim's own mean step, node at 0 to 0.5 V |
+| `signoff/bias.toml` | farspan_bias | vi_pm, the V-to-I loop's phase margin |
+| `signoff/driver.toml` | farspan_driver | dead_time into the widest leg's gates |
 
 ## Running
 
@@ -225,15 +235,15 @@ Two commands do all of the set-up on a fresh machine (they install the Python pa
 
 | Command | What it does |
 |---|---|
-| `make whole` | the whole circuit at the typical corner: calibration, then the sampled codes on both spans; prints the DONE cycle, the trim codes, the MSB DNL and both INL figures |
-| `make test` | the measurement tests (pytest), then `signoff run` of `signoff/ladder.toml` and `signoff/farspan.toml` on every bench, corner and planted fault |
+| `make whole` | draws every cell that is simulated extracted, then runs the whole circuit at the typical corner: calibration, then the sampled codes on both spans; prints the DONE cycle, the trim codes, the MSB DNL and both INL figures |
+| `make test` | the measurement tests (pytest), then `signoff run` of every drawn cell's configuration and of `signoff/farspan.toml` on every bench, corner and planted fault |
 
 `.ci/run` installs what the tests use, prints `signoff/pending` and runs `make test`. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the ladder into `build/layout/farspan_ladder.gds` and prints each branch's and rail's resistance |
-| `make picture` | `doc/farspan_ladder.png` from that GDS |
+| `make layout` | draws every drawn cell into `build/layout/`; each script prints what it checks (the ladder its wiring at 27 C and 125 C and each bit's weight error) and fails when a check fails |
+| `make picture` | `doc/farspan_*.png` from those GDS files |
 | `make crossings` | each block's shortest bench at the eight crossings of `crossings/farspan_crossings.toml`, outside CI; writes `doc/crossings_figures.rst` |
 | `make tables` | the gm/ID and inverter delay tables in `build/tables` from ngspice sweeps of the kit's devices |
 | `make rtl` | compiles the sequencer for the whole-circuit bench |
@@ -247,7 +257,7 @@ Two commands do all of the set-up on a fresh machine (they install the Python pa
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `farspan_core`, which connects them |
-| `layout/` | the gdstk script that draws `farspan_ladder`, and the script of its picture |
+| `layout/` | one gdstk script a drawn cell, their shared drawing primitives, and the script of the pictures |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model of the analog blocks and its top level around the sequencer |
 | `flow/` | the stock OpenROAD flow's settings, constraints and figure script for the sequencer |
