@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from farspan.agree_bench import ladder_segment, probed_core, same_draw, transistor_results
+from farspan.agree_bench import ladder_segment, probed_core, res_high_po, same_draw, transistor_results
 from farspan.model_bench import ROOT, BenchError, simulated_views, views_note
 
 
@@ -23,7 +23,17 @@ def test_first_ladder_segment_is_found(tmp_path):
     netlist.write_text(".subckt farspan_trim NODE\nX9 a b VSS sky130_fd_pr__res_high_po_5p73 l=10\n.ends\n"
                        ".subckt farspan_ladder OUT N8\nX3 s6 L6 VREFN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15\n"
                        "X4 n6 n7 VSS sky130_fd_pr__res_high_po_5p73 l=175.3\n.ends\n")
-    assert ladder_segment(netlist) == "x4"
+    assert ladder_segment(netlist) == "x4.x0"
+
+
+# a schematic resistor of the kit's own res_high_po holds its body at its own level
+def test_late_resistor_of_a_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt farspan_comparator VIN\nxr2n VDD D2N VSS sky130_fd_pr__res_high_po w=0.69 l=637\n"
+                       "xr3n VDD D3N VSS sky130_fd_pr__res_high_po w=0.69 l=637\n.ends\n")
+    assert res_high_po(netlist, "farspan_comparator", "xr3n") == "xr3n"
+    with pytest.raises(BenchError, match="no resistor xr4n in farspan_comparator"):
+        res_high_po(netlist, "farspan_comparator", "xr4n")
 
 
 def test_ladder_without_resistor_fails(tmp_path):

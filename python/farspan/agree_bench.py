@@ -13,38 +13,46 @@ from farspan.model_bench import (ROOT, VREF, BenchError, msb_codes, msb_dnl, run
 BITS = (8, 9, 10, 11)
 # the nodes whose .nodeset spares the buffer's loop its gmin stepping in the whole circuit
 SETTLED_NODES = r"vout|xcore\.(inm|ibuf|icmp|rt)|xcore\.(xbuffer|xbias|xfeedback)\.[a-z0-9_]+"
-LADDER_RESISTOR = re.compile(r"^(x\S+)\s+.*\bsky130_fd_pr__res_high_po\w*", re.IGNORECASE)
+RESISTOR = re.compile(r"^(x\S+)\s+.*\b(sky130_fd_pr__res_high_po\w*)", re.IGNORECASE)
 # a resistor late in the expansion order, in the comparator, which comes last in farspan_core
-LATE_RESISTOR = "xcore.xcomparator.xr3n"
+LATE_RESISTOR = ("farspan_comparator", "xcomparator", "xr3n")
 # the same draw gives the same resistance to every printed digit
 SAME_DRAW = 1e-6
 
 
-def ladder_segment(netlist):
-    """Name of the first res_high_po segment in the ladder's netlist, lower case as ngspice has it."""
+def res_high_po(netlist, cell, name=None):
+    """Path inside the cell to the kit's res_high_po body of a resistor, lower case as ngspice has it:
+    the first one, or the one named. A width-bound model (res_high_po_5p73, as an extraction gives)
+    holds the body one level down."""
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "farspan_ladder"]:
+        if words[:2] == [".subckt", cell]:
             inside = True
         elif inside and words[:1] == [".ends"]:
             break
-        elif inside and LADDER_RESISTOR.match(line):
-            return words[0].lower()
-    raise BenchError(f"{netlist} holds no res_high_po segment in farspan_ladder")
+        elif inside and (match := RESISTOR.match(line)) and (name is None or words[0].lower() == name):
+            device, model = words[0].lower(), match.group(2).lower()
+            return device if model == "sky130_fd_pr__res_high_po" else f"{device}.x0"
+    what = f"resistor {name}" if name else "res_high_po segment"
+    raise BenchError(f"{netlist} holds no {what} in {cell}")
 
 
-def resistor_probe(instance, figure):
-    """Control lines that print a res_high_po segment's resistance, head and body, under the figure's name."""
-    path = f"{instance}.x0"
+def ladder_segment(netlist):
+    """Path to the body of the first res_high_po segment in the ladder."""
+    return res_high_po(netlist, "farspan_ladder")
+
+
+def resistor_probe(path, figure):
+    """Control lines that print a res_high_po body's resistance, head and body, under the figure's name."""
     return [f"let segment = @r.{path}.rbody[resistance] + @r.{path}.rhead[resistance]",
             f'echo "{figure} = $&segment"']
 
 
-def probes(segment, side):
+def probes(segment, late, side):
     """The ladder segment and the late resistor, printed under names that end in the netlist's side."""
     return (resistor_probe(f"xcore.xladder.{segment}", f"unit_ohm_{side}")
-            + resistor_probe(LATE_RESISTOR, f"late_ohm_{side}"))
+            + resistor_probe(f"xcore.{LATE_RESISTOR[1]}.{late}", f"late_ohm_{side}"))
 
 
 def same_draw(transistor, model):
@@ -91,16 +99,17 @@ def transistor_results(figures):
 def main():
     run_dir, header, netlist = signoff_run()
     segment = ladder_segment(netlist)
+    late = res_high_po(netlist, LATE_RESISTOR[0], LATE_RESISTOR[2])
 
     # transistors: the whole bench's deck, calibration included
-    whole = simulate("benches/whole.sp", run_dir, header, netlist, extra=probes(segment, "transistor"))
+    whole = simulate("benches/whole.sp", run_dir, header, netlist, extra=probes(segment, late, "transistor"))
     transistor_dnl, transistor_trims = transistor_results(whole)
 
     # model inputs from the same instances, with the logic from sources
     core = probed_core(run_dir / "farspan_core_probed.spice")
     switches = trim_switches(netlist)
     inputs = simulate("benches/agree_model.sp", run_dir, header, netlist, settle=True,
-                      extra=probes(segment, "model"),
+                      extra=probes(segment, late, "model"),
                       includes={"../spice/farspan_core.spice": core}, nodes=SETTLED_NODES,
                       inserts={"* off currents": trim_probes(switches, "xcore.xtrim{node}", "off"),
                                "* cell currents": trim_probes(switches, "xcore.xtrim{node}", "on")})
@@ -122,8 +131,8 @@ def main():
     for name in ("unit_ohm", "late_ohm"):
         print(f"{name}_transistor = {whole[name + '_transistor']:.6f}")
         print(f"{name}_model = {inputs[name + '_model']:.6f}")
-    print(f"note: unit_ohm is ladder resistor {segment} and late_ohm is {LATE_RESISTOR}, one segment each, "
-          "head and body")
+    print(f"note: unit_ohm is ladder resistor {segment} and late_ohm is comparator resistor {late}, one segment "
+          "each, head and body")
     for code, ours, theirs in zip(msb_codes(transistor_trims), model_dnl, transistor_dnl):
         print(f"dnl_code{code}_model_lsb = {ours:.4f}")
         print(f"dnl_code{code}_transistor_lsb = {theirs:.4f}")
