@@ -60,13 +60,14 @@ Pins
      - 500 kHz clock of the sequencer, needed in normal operation too
    * - RST_N
      - input
-     - Asynchronous reset, active low. Its rising edge starts calibration.
+     - Asynchronous reset, active low, asserted at once. Its release passes a two-flop
+       synchroniser on CLK and then starts calibration.
    * - SPAN
      - input
      - 1 selects the 1.0 V span (gain 2), 0 the 0.5 V span (gain 1). Ignored until DONE is high.
    * - CODE[11:0]
      - input
-     - Output code, registered on every rising CLK edge once DONE is high
+     - Output code, registered on every rising CLK edge once DONE is high (see Normal operation)
    * - DONE
      - output
      - High from the end of calibration until the next reset
@@ -78,14 +79,17 @@ Normal operation
 ----------------
 
 Once DONE is high, each rising edge of CLK registers CODE, and the ladder switches to it at that
-edge. VOUT is CODE times one LSB, plus the offset and gain error listed under the reported figures.
+edge, less 8 codes for each negative trim code. VOUT is CODE times one LSB, plus the offset and
+gain error listed under the reported figures.
 One LSB is 1.0 V / 4096 (244 uV) on the 1.0 V span and 0.5 V / 4096 (122 uV) on the 0.5 V span.
 SPAN sets the buffer gain directly while DONE is high, and can change at any time.
 
 Calibrated bits carry their trim in two's complement. Cells 1 to 8 of a bit's trim inject while
 the bit is on, and its 16-cell injects while the bit is off if the code is negative. The
 difference between the bit's on and off states is therefore exactly its code in 0.5 LSB steps, and
-a negative code adds only a constant offset. The comparator's preamplifier is unbiased and its
+a negative code adds a constant 16 steps, 8 LSB, at every code. The 8 codes taken off for each
+negative trim give that offset back. With n negative trims (0 to 4), codes 0 to 8n give the output
+of code 8n, and the MSB transitions lie 8n codes above codes 256, 512, 1024 and 2048. The comparator's preamplifier is unbiased and its
 filter is disconnected from VOUT while DONE is high.
 
 Calibration
@@ -111,7 +115,11 @@ output minus the held level is exactly t steps for every trial code.
      - CLK cycles
      - Ladder code
      - Comparator controls
-   * - Reset release to the first bit
+   * - Reset synchroniser
+     - 2
+     - auto-zero code of bit 8
+     - off
+   * - Start of the first bit
      - 2
      - auto-zero code of bit 8
      - CALEN from the second cycle until DONE
@@ -120,19 +128,19 @@ output minus the held level is exactly t steps for every trial code.
      - auto-zero code of bit k
      - AZ and FAST, filter resistor bypassed
    * - Slow settling of bit k
-     - 3
+     - 4
      - auto-zero code of bit k
      - AZ
    * - Each of 5 decisions of bit k
      - 5
      - bit k alone, with the trial code
      - STROBE in the second half of the last cycle
-   * - Four bits, 4 x (2 + 3 + 5 x 5)
-     - 120
+   * - Four bits, 4 x (2 + 4 + 5 x 5)
+     - 124
      -
      -
    * - DONE asserted on cycle
-     - 122
+     - 128
      -
      -
 
@@ -180,9 +188,10 @@ table gives. Mismatch samples use fixed seeds.
      - low
 
 The source column says what each figure is simulated on. "Extracted layout" marks a bench that
-contains the ladder, which is simulated from its extracted layout (capacitance only), with every
-other block as a schematic that carries junction areas and estimated wire loads. "Schematic" marks
-a bench without the ladder. "Model" marks the real-number SystemVerilog model, whose parameters
+contains one of the drawn cells (the ladder, trims, bias and leg drivers), which are simulated from
+their extracted layouts (capacitance only), with the buffer, feedback network and comparator as
+schematics that carry junction areas and estimated wire loads. "Schematic" marks a bench whose
+blocks are all schematics apart from the bias. "Model" marks the real-number SystemVerilog model, whose parameters
 come from block simulations at the same corner. Samples are listed where there are at most three,
 and given as their range otherwise. A row marked pending is listed with its reason in
 ``signoff/pending``. The sequencer runs in Icarus through d_cosim in the whole-circuit runs, so its
@@ -202,9 +211,9 @@ noise analysis and its devices are silent in transient, so the noise of the cloc
 and its decision noise among the rows with a limit, are estimates from ``.noise`` in its auto-zero
 and judge states.
 
-The ladder's area is its drawn cell. The other blocks have no layout yet, so their area is an
-estimate, the sum of the bodies of their transistors (W x L x m), resistors and capacitors from
-their SPICE files, without spacing, wells or wiring. The ratio of the drawn ladder to its own
+The ladder, trims, bias and leg drivers are drawn, and their area is their drawn cell. The other
+blocks have no layout yet, so their area is an estimate, the sum of the bodies of their transistors (W x L x m), resistors and capacitors from
+their SPICE files, without spacing, wells or wiring. The ratio of each drawn cell to its own
 device bodies, below the table, shows how far such a sum falls short of a layout. The
 cap_mim_m3_1 capacitors lie between metal 3 and metal 4, so they can sit above other devices.
 
@@ -224,5 +233,23 @@ Curves
 .. figure:: farspan_ladder.png
    :alt: Drawn ladder with its switches and dummies
 
-   The drawn ladder, with interdigitated units, dummies and the star-routed VREF and VREFN rails.
-   Drawn by ``make picture`` from the GDS of ``make layout`` on 2026-12-21.
+   The drawn ladder, two mirrored half rows of units with dummies, the switches beside their legs
+   and the VREF and VREFN pads in the central aisle. Drawn by ``make picture`` from the GDS of
+   ``make layout`` on 2026-12-21.
+
+.. figure:: farspan_trim.png
+   :alt: Drawn trim DAC
+
+   The drawn trim DAC, its half units in a common-centroid array inside a ring of dummies, with
+   n-well taps and the switch pairs beside their cells. Drawn by ``make picture``.
+
+.. figure:: farspan_bias.png
+   :alt: Drawn bias
+
+   The drawn bias: the ITR mirrors interdigitated with dummies, the V-to-I pair common-centroid,
+   the replica resistor as two ladder units and the MIM capacitor. Drawn by ``make picture``.
+
+.. figure:: farspan_driver.png
+   :alt: Drawn leg driver
+
+   The drawn leg driver, the cell of the 13 instances. Drawn by ``make picture``.

@@ -105,112 +105,118 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 on commit
-2c9ed5a (the `signoff run signoff/farspan.toml` and `signoff run signoff/ladder.toml` that it
-makes). The transistor figures are the same as in the two clean-clone runs before it. The ladder is
-simulated from its extracted layout (capacitance only) in every bench that contains it: whole,
-agree, ladder, step and noise, and in the model bench's ladder deck. The buffer, feedback network,
-bias, trims, drivers and comparator are schematics. One LSB is 244 uV on the 1.0 V span and 122 uV
-on the 0.5 V span. The datasheet's characteristics table (`doc/datasheet.rst`) is generated from
-the same run by `make datasheet`.
+5e8de08 (the `signoff run` of `signoff/ladder.toml`, `signoff/driver.toml`, `signoff/bias.toml`,
+`signoff/trim.toml` and `signoff/farspan.toml` that it makes), unless a row says otherwise. The
+commits after it change no circuit, layout or logic that a bench simulates. The ladder, trims, bias
+and leg drivers are simulated from their extracted layouts (capacitance only) in every bench that
+contains them; the buffer, feedback network and comparator are schematics, which signoff's table
+calls "schematic" for the whole run. One LSB is 244 uV on the 1.0 V span and 122 uV on the 0.5 V
+span.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.110 LSB | | | extracted ladder | met |
-| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.225, -0.180 | -0.213, -0.137 | -0.227, +0.342 | extracted ladder | met |
-| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | +0.269, -0.289 | +0.208, +0.200 | -0.279, -0.296 | extracted ladder | met |
-| INL on the 0.5 V span after a span change, 2 samples (inl_0v5) | within 1 LSB | +0.077, -0.209 | -0.234, -0.129 | -0.043, +0.239 | extracted ladder | met |
-| Cycles from reset release to DONE (done) | at most 128 | 122 | 122 | 122 | extracted ladder | met |
-| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 278, 272 uA | | | extracted ladder | met |
-| Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 13.1 uV | 11.6 uV | 14.7 uV | extracted ladder | met, and the 30 uV stretch |
-| 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.37 us | 0.43 us | 0.33 us | extracted ladder | met |
-| 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.25 us | 0.32 us | 0.20 us | extracted ladder | met |
-| 64-LSB step settling, calibration state (settle_cal) | at most 3 us | 0.42 us | 0.44 us | 0.46 us | extracted ladder | met |
-| Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 90.0 deg | 92.8 deg | 85.7 deg | schematic | met |
-| Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 86.0 deg | 89.4 deg | 78.9 deg | schematic | met |
-| Buffer phase margin, calibration state, worst of AZ, judge and fast phase (pm_cal) | at least 55 deg | 71.4 deg | 79.2 deg | 66.3 deg | schematic | met |
-| Auto-zero loop phase margin, worst stage (comparator_az_pm) | at least 60 deg | 92.4 deg | 75.7 deg | 93.4 deg | schematic | met |
-| V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 75.7 deg | 73.9 deg | 75.6 deg | schematic | met |
-| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 20.8 uV | 17.6 uV | 25.6 uV | schematic | missed at ff_hot, pending |
-| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.018 LSB | +0.040 LSB | +0.009 LSB | schematic | met |
-| VOUT white noise density in calibration (calibration_noise_white) | at most 40 nV/rtHz | 32.4 | 28.2 | 38.0 | extracted ladder | met |
-| VOUT noise density at 1 kHz in calibration (calibration_noise_flicker) | at most 100 nV/rtHz | 87.9 | 78.6 | 93.0 | extracted ladder | met |
-| Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.68 ohm | 1.67 ohm | extracted ladder | met |
-| Terminating leg's step (term_lsb) | 1 +- 0.05 LSB | 0.986 | 0.987 | 0.985 | extracted ladder | met |
-| Driver dead time (dead_time) | at least 1 ns | 2.29 ns | 3.31 ns | 1.87 ns | extracted ladder | met |
-| Trim step (trim_step) | 0.45 to 0.55 LSB | 0.498 | 0.502 | 0.496 | schematic | met |
-| Widest trim gap (trim_gap) | at most 0.6 LSB | 0.500 | 0.502 | 0.498 | schematic | met |
-| Half cell (half_cell) | 0.25 +- 0.03 LSB | 0.249 | 0.251 | 0.248 | schematic | met |
-| Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.011 | 0.006 | 0.030 | schematic | met |
-| Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 534 mV | 171 mV | 951 mV | schematic | met |
-| INL after calibration, 200 draws (inl_model) | within 1 LSB | -0.480 to +0.551 LSB | | | model | met |
-| INL after calibration, 4 draws a corner (inl_model_corners) | within 1 LSB | | -0.266 to +0.295 | -0.388 to +0.358 | model | met |
-| INL within 0.5 LSB, 200 draws (inl_model_stretch) | within 0.5 LSB | 199 of 200 draws | | | model | stretch, missed by one draw |
-| MSB transitions within 0.5 LSB with decision noise (dnl_msb_yield) | mean at least 0.99 | 1.000 of 200 draws | | | model | met |
-| Model against transistors, MSB DNL, same draw (model_agreement) | at most 0.25 LSB | 0.058, 0.061 | | | model and extracted ladder | met |
-| Sequencer bench failures (sequencer_bench) | 0 | 0 of 8 cases | | | RTL in Icarus | met |
-| Unknown outputs after reset (sequencer_reset) | 0 | 0 | | | RTL in Icarus | met |
+| INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.101 LSB | | | transistors, drawn cells extracted | met |
+| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.268, +0.257 | -0.215, -0.402 | -0.635, +0.270 | transistors, drawn cells extracted | met |
+| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.274, -0.250 | -0.183, -0.277 | +0.797, +0.210 | transistors, drawn cells extracted | missed in ff_hot sample 1, pending |
+| INL on the 0.5 V span after a span change, 2 samples (inl_0v5) | within 1 LSB | -0.098, +0.233 | -0.205, -0.410 | -0.422, +0.213 | transistors, drawn cells extracted | met |
+| Offset after calibration, 2 samples (offset_calibrated) | within 3 mV | -0.675, +0.388 mV | -0.684, +0.363 mV | -0.685, +0.348 mV | transistors, drawn cells extracted | met |
+| Cycles from reset release to DONE (done) | at most 128 | 128 | 128 | 128 | transistors and RTL | met |
+| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 273.2, 270.1 uA | | | transistors, drawn cells extracted | met |
+| Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 12.9 uV | 11.3 uV | 14.5 uV | transistors, drawn cells extracted | met, and the 30 uV stretch |
+| 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.38 us | 0.50 us | 0.30 us | transistors, drawn cells extracted | met |
+| 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.26 us | 0.33 us | 0.20 us | transistors, drawn cells extracted | met |
+| 64-LSB step settling, calibration state (settle_cal) | at most 3 us | 0.39 us | 0.51 us | 0.32 us | transistors, drawn cells extracted | met |
+| Buffer phase margin, 1.0 V span (pm_1v0) | at least 55 deg | 88.0 deg | 90.8 deg | 83.5 deg | schematic | met |
+| Buffer phase margin, 0.5 V span (pm_0v5) | at least 55 deg | 80.7 deg | 83.3 deg | 73.7 deg | schematic | met |
+| Buffer phase margin, calibration state (pm_cal) | at least 55 deg | 70.0 deg | 77.8 deg | 64.8 deg | schematic | met |
+| Auto-zero loop phase margin, worst stage (comparator_az_pm) | at least 60 deg | 92.2 deg | 75.7 deg | 93.1 deg | schematic, bias extracted | met |
+| V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 72.8 deg | 70.7 deg | 72.9 deg | extracted layout | met |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 19.7 uV | 16.5 uV | | schematic, bias extracted | met |
+| Decision noise at ff_hot, `.noise` estimate (decision_noise_ff_hot) | at most 24 uV | | | 24.2 uV | schematic, bias extracted | out of reach after three recorded runs, pending |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.034 LSB | +0.060 LSB | +0.017 LSB | schematic, bias extracted | met |
+| VOUT white noise density in calibration (calibration_noise_white) | at most 40 nV/rtHz | 32.5 | 28.4 | 38.2 | transistors, drawn cells extracted | met |
+| VOUT noise density at 1 kHz in calibration (calibration_noise_flicker) | at most 100 nV/rtHz | 85.1 | 75.0 | 90.8 | transistors, drawn cells extracted | met |
+| Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.68 ohm | 1.67 ohm | extracted layout | met |
+| Terminating leg's step (term_lsb) | 1 +- 0.05 LSB | 1.000 | 1.000 | 1.001 | extracted layout | met |
+| Driver dead time with the ladder (dead_time) | at least 1 ns | 3.01 ns | 4.51 ns | 2.42 ns | extracted layout | met |
+| Trim step (trim_step) | 0.45 to 0.55 LSB | 0.497 | 0.501 | 0.496 | extracted layout | met |
+| Widest trim gap (trim_gap) | at most 0.6 LSB | 0.499 | 0.501 | 0.497 | extracted layout | met |
+| Half cell (half_cell) | 0.25 +- 0.03 LSB | 0.249 | 0.251 | 0.248 | extracted layout | met |
+| Buffer chord deviation (chord_deviation) | at most 0.1 LSB | 0.007 | 0.003 | 0.026 | schematic | met |
+| Buffer tail headroom, 0.51 V inputs (tail_headroom) | at least 100 mV | 479 mV | 129 mV | 883 mV | schematic | met |
+| INL after calibration, 200 draws (inl_model) | within 1 LSB | -0.443 to +0.429 LSB | | | model, drawn cells extracted | met, and the 0.5 LSB stretch |
+| INL after calibration, 4 draws a corner (inl_model_corners) | within 1 LSB | | -0.342 to +0.138 LSB over both corners | | model | met |
+| MSB transitions within 0.5 LSB with decision noise, 200 draws (dnl_msb_yield) | mean at least 0.99 | 1.000 | | | model | met |
+| The same at ff_hot, 100 draws (dnl_msb_yield_ff_hot) | mean at least 0.99 | | | 0.990 | model | met, at its limit |
+| Model against transistors, MSB DNL, same draw (model_agreement) | at most 0.25 LSB | not measured in this run | | | model and transistors | see below |
+| Sequencer bench failures (sequencer_bench) | 0 | 0 of 11 cases | | | RTL in Icarus | met |
+| Unknown outputs up to DONE plus a cycle (sequencer_reset) | 0 | 0 | | | RTL in Icarus | met |
 | Routing violations of the stock flow (flow_routing) | 0 | 0 | | | sky130hd | met |
-| Setup slack, slow and fast libraries, 5 % derate (flow_setup) | at least 0 | 597.8 ns | | | sky130hd | met |
-| Hold slack, slow and fast libraries, 5 % derate (flow_hold) | at least 0 | 0.264 ns | | | sky130hd | met |
+| Setup slack, slow and fast libraries, 5 % derate (flow_setup) | at least 0 | 597.7 ns | | | sky130hd | met |
+| Hold slack, slow and fast libraries, 5 % derate (flow_hold) | at least 0 | 0.137 ns | | | sky130hd | met |
 
-`signoff/ladder.toml` ended SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, term_lsb on
-the ladder alone with its gates driven from 1 ns sources 1.003, 1.006 and 1.003 LSB at tt, ss_cold
-and ff_hot, and both entries of the layout fault caught. The drawn ladder is 499 x 328 um
-(163,761 um2, `doc/farspan_ladder.png`); the layout script prints a spread of 0.001 ohm
-(VREF) and 0.002 ohm (VREFN) between the MSB branches and at most 0.026 ohm shared on a rail.
+Each drawn cell's own configuration ended SIGNOFF PASS in the same run, with Magic and KLayout DRC
+clean, LVS matched and both entries of its planted layout fault caught:
 
-The model's 200 draws at tt give an INL before calibration of -1.316 to +1.310 LSB, an INL after
-calibration on the 0.5 V span of -0.500 to +0.531 LSB, MSB DNL with decision noise of -0.426 to
-+0.374 LSB and no trim code at an end of its range. Its parameters at tt come with a decision
-noise of 20.7 to 21.2 uV and a comparator static error of -0.014 to +0.011 LSB from the model
-bench's short comparator deck, which leaves out the filter's lag after a trial step (the comparator
-bench's +0.018 LSB includes it). A draw took 6.1 to 13.5 s of CPU, 10.1 s on average. The agree
-bench printed the same ladder resistor from both netlists (10022.1 and 10005.6 ohm in the two
-draws); its trim codes differ from the transistor run's by up to 2 and 4 steps, because bit 9's
-residual lies near the edge of the search window (-0.24 and -0.27 LSB on transistors) and the
-difference carries into the codes of bits 10 and 11, while the DNL at the transistor run's codes
-agrees within 0.061 LSB. The stock flow placed 331 cells (3437 um2 of cells on a 7009 um2 die) and
-reports 3.60 uW at the slow corner and 5.32 uW at the fast corner with its default switching
-activity; it took 280 s. Both slacks are set by RST_N's recovery and removal checks.
+| Cell | Size | Wiring capacitance | Row on the extracted cell alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| farspan_ladder | 572.2 x 377.7 um, 216,135 um2 | 5,385 fF | term_lsb, 1 +- 0.05 LSB | 1.0044 | 1.0068 | 1.0044 |
+| farspan_trim | 117.4 x 162.1 um, 19,023 um2 | 3,026 fF | gap_steps, at most 1.2 steps | 1.000 | 1.000 | 1.000 |
+| | | | half_steps, 0.44 to 0.56 steps | 0.5001 | 0.5001 | 0.5003 |
+| farspan_bias | 99.7 x 185.9 um, 18,529 um2 | 514 fF | vi_pm, at least 60 deg | 72.8 | 70.7 | 72.9 |
+| farspan_driver | 20.5 x 7.5 um, 153 um2 | 36 fF | dead_time, at least 1 ns | 2.97 ns | 4.48 ns | 2.39 ns |
 
-Reported without a limit: untrimmed output offset 3.1 and 4.4 mV and gain error -0.147 and
--0.158 % in the two tt mismatch samples (-0.05 mV and -0.098 % at tt nominal), comparator input
-noise 14.0, 12.3 and 16.9 uV at tt, ss_cold and ff_hot (`.noise` estimates). The trim codes at tt
-nominal are 0 for bits 8 to 11; over the six mismatch samples bit 10 takes -2 to +1 steps and bit
-11 -4 to +1. The logic's own supply current is not in the transistor runs, because the sequencer
-runs in Icarus through d_cosim.
+The ladder script's nodal solve of the drawn values (poly, every stub, via and track, the switch)
+gives each bit's weight error within 0.0016 LSB on bits 0 to 7 and -0.010 to +0.007 LSB on bits 8
+to 11 at 27 C and 125 C, and 0.0129 ohm shared inside the cell on each rail at 125 C; the trunk
+estimate in `farspan_core` adds 0.0124 ohm at 125 C. No metal above met1 lies over any unit. The
+extraction is capacitance only, so the benches see the drawn unit lengths without the wire that
+they compensate: the ladder bench's INL before calibration reads 0.150, -0.200 and 0.288 LSB at
+tt, ss_cold and ff_hot against 0.110 and 0.195 LSB in the script's solve without wire at tt and
+125 C.
 
-The decision noise is met at tt and ss_cold and missed at ff_hot by 1.6 uV after three recorded
-attempts (`doc/failures.rst`). At 125 C the two samples of VOUT through the input filter give
-15.2 and 14.3 uV and the preamplifier's sampled noise 11.0 uV. The crossings are recorded in
-`doc/crossings.rst`: every block works there, and the chord deviation (0.13 and 0.16 LSB at the
-two fast and hot crossings with high resistors) and the decision noise (25.1 uV at the slow and
-hot crossings) are open in `signoff/pending`.
+The trim codes at tt nominal are 0 for every bit, and over the six mismatch samples they run from
+0 to +1 steps on bit 8, 0 to +2 on bit 9, 0 to +5 on bit 10 and 0 to +8 on bit 11, so no code
+shift occurred in this run. Two tt draws run with the same logic before the trim was drawn
+(`signoff sim signoff/farspan.toml whole --corner tt --samples 2`) had two negative trims each, a
+code shift of 16 and offsets of -0.83 and +0.45 mV, where the earlier design showed 3.1 and
+4.4 mV. The ff_hot sample 1 calibrates bits 8 and 10 one step high (+0.64
+and +0.80 LSB at their transitions). The same draw with the comparator's earlier 10 kohm filter
+gave +0.63 to +0.96 LSB on all four bits, with three or four slow cycles alike, so the comparator
+decides about 0.4 to 0.9 LSB high in this draw while the model's short comparator deck gives at
+most 0.04 LSB of static error at ff_hot over 100 draws. The cause is not found yet, and the row is
+listed in `signoff/pending`.
 
-Times: `bash .ci/run` on a clean clone with eight cores took 18 min 14 s (1094 s) on commit
-2c9ed5a, with 861 s for the specification's rows and 50 s for its three planted faults. It took
-21 min 43 s (1303 s) on commit 244e0b7, whose changes after 2c9ed5a are documents, the datasheet
-table's generator with its test and a comment in `signoff/pending`, with the same figures (1080 s
-for the rows, 52 s for the faults), and 20 min 31 s (1231 s) on commit 951449b, after the model
-and agree benches' parameter hand-over was simplified, again with the same figures (1011 s for the
-rows, 47 s for the faults). An earlier run, with the model fault aimed at inl_model, took
-38 min 33 s (2313 s), because that fault reran all 200 model draws on the two cores that signoff
-gives each fault (974 s); the fault now aims at inl_model_corners. The clean-clone runs before the
-model took 13 to 16 minutes. One whole run at tt took 4 min 10 s (237 s of CPU) beside other
-jobs, and 4 min 53 s (290 s of CPU) on an otherwise idle machine, so the 5 minute aim is met with
-little margin.
+The model's 200 draws at tt give an INL before calibration of -1.349 to +1.016 LSB and MSB
+transitions within 0.5 LSB in every draw. At ff_hot one of 100 draws has an MSB transition beyond
+0.5 LSB. A draw took 22 to 28 s of CPU, most of it the trim deck's two operating points of the
+four extracted trims. The agree bench did not run in this CI run: it stopped at a probe path of the
+comparator's resistor, mended in commit d6fea1e.
 
-The planted circuit fault `tests/faults/half_cell_full_unit.patch` gives the half cell a full
-unit's sources and moved half_lsb to 0.50 LSB, so the half_cell row caught it. The planted layout
-fault `tests/faults/term_leg_on_next_node.patch` draws the terminating leg on the next ladder node;
-it fails LVS and moves term_lsb to 1.64 LSB. The planted model fault
-`tests/faults/trim_cell4_at_cell8_size.patch` gives each trim's 4 cell the 8 cell's sources, which
-leaves gaps of five steps between trim codes 3 and 4 and between -5 and -4; in a trial of four draws
-at each extreme corner the model's INL reached -1.833 LSB with four of the eight draws beyond
-1 LSB, and in the clean-clone run the inl_model_corners row caught it. The planted logic fault
-`tests/faults/sequencer_own_bit_twos_complement.patch` steers the bit under calibration in two's
-complement, so the held auto-zero level depends on the trial; the sequencer bench caught it with
-7 failures.
+Reported without a limit: untrimmed offset -0.675 and +0.388 mV and gain error -0.170 and
+-0.084 % in the two tt samples, comparator input noise 13.9, 12.2 and 16.9 uV at tt, ss_cold and
+ff_hot (`.noise` estimates).
+
+The planted faults and what caught them:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| `tests/faults/comparator_az_switch_wide.patch` | circuit, seen by the model | inl_model_corners (about 23 LSB of static error, every search at an end of its range) |
+| `tests/faults/buffer_miller_quarter.patch` | circuit | pm_1v0 (39 to 48 deg at the three corners in a loop run outside CI; added after this run) |
+| `tests/faults/trim_cell4_at_cell8_size.patch` | layout, seen by the model | inl_model_corners |
+| `tests/faults/trim_half_cell_full_unit.patch` | layout | trim.toml half_steps and LVS |
+| `tests/faults/term_leg_on_next_node.patch` | layout | ladder.toml term_lsb and LVS |
+| `tests/faults/bias_mim_top_plate_open.patch` | layout | bias.toml vi_pm and LVS |
+| `tests/faults/driver_delay_short_channel.patch` | layout | driver.toml dead_time and LVS |
+| `tests/faults/sequencer_own_bit_twos_complement.patch` | logic | sequencer_bench |
+
+Times: `bash .ci/run` on a clean clone with eight cores took 64 min 13 s (3853 s) on commit
+5e8de08, 3314 s of it the specification's rows of `signoff/farspan.toml`, far over the 20 minute
+aim. Against the run before the trim was drawn (18 to 22 minutes), each whole run grew from about
+5 to 8 minutes (479 s of CPU at tt beside other jobs), because the four extracted trims add about
+1,500 devices, and each model draw from about 10 to 25 s, while the new yield row adds 100 draws
+at ff_hot and the trim bench runs each node at two voltages. One whole run at tt took 8 min 1 s
+beside other jobs.
 
 ## Sign-off
 
