@@ -182,8 +182,9 @@ shift occurred in this run. Two tt draws run with the same logic before the trim
 code shift of 16 and offsets of -0.83 and +0.45 mV, where the earlier design showed 3.1 and
 4.4 mV. The ff_hot sample 1 calibrates bits 8 and 10 one step high (+0.64
 and +0.80 LSB at their transitions). The same draw with the comparator's earlier 10 kohm filter
-gave +0.63 to +0.96 LSB on all four bits, with three or four slow cycles alike, so the comparator
-decides about 0.4 to 0.9 LSB high in this draw while the model's short comparator deck gives at
+gave +0.63 to +0.96 LSB on all four bits, with three or four slow cycles alike, and first-stage
+auto-zero switches of L = 0.5 um, which leak less at 125 C, left every decision of the draw
+unchanged. The comparator decides about 0.4 to 0.9 LSB high in this draw while the model's short comparator deck gives at
 most 0.04 LSB of static error at ff_hot over 100 draws. The cause is not found yet, and the row is
 listed in `signoff/pending`.
 
