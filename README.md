@@ -184,8 +184,11 @@ code shift of 16 and offsets of -0.83 and +0.45 mV, where the earlier design sho
 and +0.80 LSB at their transitions). The same draw with the comparator's earlier 10 kohm filter
 gave +0.63 to +0.96 LSB on all four bits, with three or four slow cycles alike, and first-stage
 auto-zero switches of L = 0.5 um, which leak less at 125 C, left every decision of the draw
-unchanged. The comparator decides about 0.4 to 0.9 LSB high in this draw while the model's short comparator deck gives at
-most 0.04 LSB of static error at ff_hot over 100 draws. The cause is not found yet, and the row is
+unchanged. In the calibration waveform the judge output stood +0.43 LSB (bit 8) and +0.58 LSB
+(bit 10) above the held level at the fifth decision and the comparator still decided "not above",
+while at bit 9 it decided +0.41 LSB correctly, so the comparator's error grows late in a bit's
+decisions in this draw. The model's short comparator deck gives at most 0.04 LSB of static error
+at ff_hot over 100 draws and does not show it. The cause is not found yet, and the row is
 listed in `signoff/pending`.
 
 The model's 200 draws at tt give an INL before calibration of -1.349 to +1.016 LSB and MSB
