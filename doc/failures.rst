@@ -387,3 +387,11 @@ Drawn bias and driver
    and a set iteration made the GDS differ between runs. The driver bench first measured nothing
    because VDD was not saved for its threshold.
 
+
+MSB DNL of one draw at ff_hot, open
+   In the clean-clone run of commit 5e8de08 the ff_hot sample 1 ended bits 8 and 10 one trim step
+   high (+0.64 and +0.80 LSB at their transitions). At the fifth decision of those bits the judge
+   output stood +0.43 and +0.58 LSB above the held level and the comparator decided "not above",
+   while it judged +0.41 LSB correctly at bit 9. The comparator's earlier 10 kohm filter, three
+   slow cycles and longer first-stage auto-zero switches each left the failure in place. No fix
+   is known yet, and the row is open in ``signoff/pending``.
