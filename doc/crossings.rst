@@ -61,4 +61,27 @@ switch on-resistance difference stayed at or below 1.68 ohm, the dead time at or
 trim step within 0.495 to 0.503 LSB, the half cell within 0.248 to 0.252 LSB, term_lsb within
 0.983 to 0.989 LSB, and the comparator's static error at or below 0.047 LSB.
 
+Second run after the repairs
+----------------------------
+
+``make crossings`` was run again on commit d6fea1e, after the buffer's change for the chord
+deviation, the comparator's 13 kohm filter and the drawn ladder, trims, bias and drivers. It was
+stopped before it finished, so ``crossings_figures.rst`` below still holds the first run. The runs
+that finished gave:
+
+- Chord deviation (loop bench) at most 0.029 LSB at all eight crossings: 0.0266 and 0.0289 LSB at
+  ff_hot_1v62 and ff_hot_1v98, 0.0196 and 0.0202 LSB at the ss_hot crossings, 0.0029 to 0.0037 LSB
+  at the cold ones. The tail headroom was at least 129.7 mV (ss_cold_1v62).
+- Output noise (noise bench) 11.1 to 14.8 uV, and VOUT's white density during calibration at most
+  39.7 nV/rtHz (ff_hot_1v62) against 40 nV/rtHz.
+- Decision noise (comparator bench) 23.7 uV at both ss_hot crossings, 18.1 uV at the ss_cold ones
+  and 16.9 uV at the ff_cold ones. The auto-zero loop's phase margin was 61.4 deg at ff_cold_1v62
+  and at least 78.2 deg elsewhere. The two ff_hot crossings of this bench were not run.
+
+The ladder, trim, bias and step benches and the comparator at the ff_hot crossings were not rerun,
+and they stand open in ``signoff/pending``.
+
+First run
+---------
+
 .. include:: crossings_figures.rst
