@@ -197,6 +197,12 @@ transitions within 0.5 LSB in every draw. At ff_hot one of 100 draws has an MSB 
 four extracted trims. The agree bench did not run in this CI run: it stopped at a probe path of the
 comparator's resistor, mended in commit d6fea1e.
 
+A second `make crossings` after the repairs (commit d6fea1e) was stopped before it finished: the
+loop bench gave a chord deviation of at most 0.029 LSB at all eight crossings and the comparator a
+decision noise of 23.7 uV at the ss_hot crossings, while the ladder, trim, bias and step benches
+and the comparator at the ff_hot crossings were not rerun (`doc/crossings.rst`,
+`signoff/pending`).
+
 Reported without a limit: untrimmed offset -0.675 and +0.388 mV and gain error -0.170 and
 -0.084 % in the two tt samples, comparator input noise 13.9, 12.2 and 16.9 uV at tt, ss_cold and
 ff_hot (`.noise` estimates).
