@@ -196,7 +196,7 @@ transitions within 0.5 LSB in every draw. At ff_hot one of 100 draws has an MSB 
 0.5 LSB. A draw took 22 to 28 s of CPU, most of it the trim deck's two operating points of the
 four extracted trims. The agree bench did not run in this CI run: it stopped at a probe path of the
 comparator's resistor, mended in commit d6fea1e. In the clean-clone run of commit b6aabad it gave
-dnl_diff_lsb 0.058 and 0.055 (limit 0.25), with the ladder unit and the comparator resistor equal
+dnl_diff_lsb 0.058 and 0.058 (limit 0.25), with the ladder unit and the comparator resistor equal
 on both sides (10019.6 and 300754 ohm, 10016.6 and 300936 ohm); that run shared the machine with
 a `make crossings`, and the kernel's out-of-memory killer stopped one whole run (about 2 GB each),
 so it ended SIGNOFF FAIL on that run alone.
