@@ -123,21 +123,14 @@ def grid_size():
     return columns + (1 - columns % 2)
 
 
-def licon_row(lay, x0, x1, y0):
-    """licons across a strip from x0 to x1, bottom edge at y0"""
-    count = int((x1 - x0 - 0.17) / 0.34 + 1e-6) + 1
-    start = (x0 + x1 - (count * 0.17 + (count - 1) * 0.17)) / 2
+def cut_row(lay, layer, x0, x1, y0):
+    """0.17 um licon or mcon cuts centred across a strip from x0 to x1, bottom edge at y0"""
+    pitch = {"licon": 0.34, "mcon": 0.36}[layer]
+    count = int((x1 - x0 - 0.17) / pitch + 1e-6) + 1
+    start = (x0 + x1 - (count * 0.17 + (count - 1) * (pitch - 0.17))) / 2
     for i in range(count):
-        x = start + i * 0.34
-        lay.rect("licon", x, y0, x + 0.17, y0 + 0.17)
-
-
-def mcon_row(lay, x0, x1, y0):
-    count = int((x1 - x0 - 0.17) / 0.36 + 1e-6) + 1
-    start = (x0 + x1 - (count * 0.17 + (count - 1) * 0.19)) / 2
-    for i in range(count):
-        x = start + i * 0.36
-        lay.rect("mcon", x, y0, x + 0.17, y0 + 0.17)
+        x = start + i * pitch
+        lay.rect(layer, x, y0, x + 0.17, y0 + 0.17)
 
 
 def column_x(c, columns):
@@ -201,8 +194,8 @@ def draw_array(lay, slots, columns):
             lay.rect("tap", ring[0], Y(-1.05), ring[2], Y(-0.55))
             lay.rect("nsdm", ring[0], Y(-1.175), ring[2], Y(-0.425))
             lay.rect("li", ring[0], Y(-0.885), ring[2], Y(-0.715))
-            licon_row(lay, ring[0] + 0.8, ring[2] - 0.8, Y(-0.885))
-            mcon_row(lay, -1.4, last - 0.2, Y(-0.885))
+            cut_row(lay, "licon", ring[0] + 0.8, ring[2] - 0.8, Y(-0.885))
+            cut_row(lay, "mcon", -1.4, last - 0.2, Y(-0.885))
 
         if active:
             for k, cell in enumerate(CELLS):
@@ -219,7 +212,7 @@ def draw_array(lay, slots, columns):
             strips = {"source": 0.1, "middle": LOWER[1] + 0.135, "drain": UPPER[1] + 0.13}
             for name, y in strips.items():
                 lay.rect("li", x0 + 0.12, Y(y), x0 + COLUMN_W - 0.12, Y(y + 0.17))
-                licon_row(lay, x0 + 0.12, x0 + COLUMN_W - 0.12, Y(y))
+                cut_row(lay, "licon", x0 + 0.12, x0 + COLUMN_W - 0.12, Y(y))
             inner = active and 0 < c < cols_total - 1
             cell = slots.get((r - 1, c - 1)) if inner else None
             if inner and cell is None:
@@ -236,7 +229,7 @@ def draw_array(lay, slots, columns):
             if c == cols_total - 1:
                 lay.rect("li", x0 + 0.12, Y(0.1), ring[2] - 0.08, Y(0.27))
             else:
-                mcon_row(lay, x0 + 0.12, x0 + COLUMN_W - 0.12, Y(0.1))
+                cut_row(lay, "mcon", x0 + 0.12, x0 + COLUMN_W - 0.12, Y(0.1))
             if cell is None:
                 # dummy: every strip on the source strip
                 for y in strips.values():
@@ -273,7 +266,7 @@ def draw_ring(lay, x0, y0, x1, y1):
         lay.rect("nsdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
         lay.rect("li", a + 0.08, b + 0.08, c - 0.08, d - 0.08)
         if (c - a) > (d - b):
-            licon_row(lay, a + 0.3, c - 0.3, b + 0.165)
+            cut_row(lay, "licon", a + 0.3, c - 0.3, b + 0.165)
         else:
             count = int((d - b - 1.6) / 0.5)
             for i in range(count + 1):
@@ -389,7 +382,7 @@ def build(name):
         lay.rect("mcon", -1.985, y, -1.815, y + 0.17)
         y += 1.0
     lay.rect("met1", -3.0, ring[3] - 0.9, 0, ring[3])
-    mcon_row(lay, ring[0] + 0.8, ring[2] - 0.8, ring[3] - 0.335)
+    cut_row(lay, "mcon", ring[0] + 0.8, ring[2] - 0.8, ring[3] - 0.335)
 
     # mid trunks on the left, drain trunks on the right of the ring
     mids = [MIDS[cell] for cell in CELLS]
@@ -457,8 +450,8 @@ def build(name):
                 lay.rect("tap", first, yc - 0.25, px + P_W, yc + 0.25)
                 lay.rect("nsdm", first - 0.125, yc - 0.375, px + P_W + 0.125, yc + 0.375)
                 lay.rect("li", first, yc - 0.085, px + P_W, yc + 0.085)
-                licon_row(lay, first + 0.1, px + P_W - 0.1, yc - 0.085)
-                mcon_row(lay, first + 0.1, px + P_W - 0.1, yc - 0.085)
+                cut_row(lay, "licon", first + 0.1, px + P_W - 0.1, yc - 0.085)
+                cut_row(lay, "mcon", first + 0.1, px + P_W - 0.1, yc - 0.085)
                 lay.rect("met1", first, yc - 0.16, px + P_W, yc + 0.16)
                 x = first + 0.3
                 while x + 0.15 < px + P_W - 0.2:
