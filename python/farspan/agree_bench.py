@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from farspan.model_bench import (ROOT, VREF, BenchError, msb_codes, msb_dnl, run_model, signoff_run,
-                                 simulate, simulated_views, transfer, trim_probes, trim_switches, views_note,
+                                 simulate, simulated_views, subckt_lines, transfer, trim_probes, trim_switches, views_note,
                                  write_parameters)
 
 BITS = (8, 9, 10, 11)
@@ -24,14 +24,9 @@ def res_high_po(netlist, cell, name=None):
     """Path inside the cell to the kit's res_high_po body of a resistor, lower case as ngspice has it:
     the first one, or the one named. A width-bound model (res_high_po_5p73, as an extraction gives)
     holds the body one level down."""
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
+    for line in subckt_lines(netlist, cell) or []:
         words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and (match := RESISTOR.match(line)) and (name is None or words[0].lower() == name):
+        if (match := RESISTOR.match(line)) and (name is None or words[0].lower() == name):
             device, model = words[0].lower(), match.group(2).lower()
             return device if model == "sky130_fd_pr__res_high_po" else f"{device}.x0"
     what = f"resistor {name}" if name else "res_high_po segment"

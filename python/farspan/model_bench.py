@@ -160,24 +160,34 @@ TRIM_CELLS = {"cell1": "node_gate1", "cell2": "node_gate2", "cell4": "node_gate4
 TRIM_NODES = (8, 9, 10, 11)
 
 
+def subckt_lines(netlist, cell):
+    """The lines of a subcircuit of the netlist, between its .subckt and .ends; None if it has none."""
+    lines = None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            lines = []
+        elif lines is not None and words[:1] == [".ends"]:
+            break
+        elif lines is not None:
+            lines.append(line)
+    return lines
+
+
 def trim_switches(netlist):
     """The pfets that steer each trim cell into NODE, from the netlist's farspan_trim, schematic or
     extracted: {cell: [device]}."""
-    inside = False
+    lines = subckt_lines(netlist, "farspan_trim")
+    if lines is None:
+        raise BenchError(f"{netlist} holds no farspan_trim")
     switches = {cell: [] for cell in TRIM_CELLS}
     gates = {gate: cell for cell, gate in TRIM_CELLS.items()}
-    for line in Path(netlist).read_text().splitlines():
+    for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", "farspan_trim"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and len(words) > 5 and words[0][0] in "xX":
+        if len(words) > 5 and words[0][0] in "xX":
             drain, gate, source = words[1:4]
             if gate in gates and "NODE" in (drain, source):
                 switches[gates[gate]].append(words[0].lower())
-    if not inside:
-        raise BenchError(f"{netlist} holds no farspan_trim")
     missing = [cell for cell, devices in switches.items() if not devices]
     if missing:
         raise BenchError(f"{netlist}: no switch into NODE for trim {', '.join(missing)}")
