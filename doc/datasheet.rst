@@ -51,7 +51,9 @@ Pins
        must be at most 0.1 ohm.
    * - VREFN
      - input
-     - Ladder ground, returned to the reference ground apart from VSS
+     - Ladder ground, returned to the reference ground apart from VSS. The ladder returns a
+       code-dependent current through it, so its source impedance must be at most 0.1 ohm, as for
+       VREF.
    * - IBIAS
      - input
      - 10 uA into the pin, which sinks it through an nfet diode
@@ -79,8 +81,10 @@ Normal operation
 ----------------
 
 Once DONE is high, each rising edge of CLK registers CODE, and the ladder switches to it at that
-edge, less 8 codes for each negative trim code. VOUT is CODE times one LSB, plus the offset and
-gain error listed under the reported figures.
+edge, less 8 codes for each negative trim code. Over codes 256 to 4095, the range of the INL
+figures, VOUT is CODE times one LSB, plus the offset and gain error listed under the reported
+figures. Below that, the buffer's output stage does not reach VSS into the 20 kohm load, and the
+lowest codes give about the same output.
 One LSB is 1.0 V / 4096 (244 uV) on the 1.0 V span and 0.5 V / 4096 (122 uV) on the 0.5 V span.
 SPAN sets the buffer gain directly while DONE is high, and can change at any time.
 
@@ -161,7 +165,8 @@ ends of the supply and temperature ranges with the passives skewed along with th
 The opposite skews are recorded in the Crossings document. Every run feeds VREF through the
 largest source impedance that the pin allows, IBIAS from a current source with 10 Mohm and 1 pF in
 parallel, and CLK as a 0 to VDD pulse with 10 ns edges through 200 ohm, and loads VOUT as the pin
-table gives. Mismatch samples use fixed seeds.
+table gives. The whole-circuit, step, noise and ladder runs also return VREFN through 0.1 ohm,
+the largest source impedance that its pin allows. Mismatch samples use fixed seeds.
 
 .. list-table:: Corners
    :header-rows: 1

@@ -395,3 +395,17 @@ MSB DNL of one draw at ff_hot, open
    while it judged +0.41 LSB correctly at bit 9. The comparator's earlier 10 kohm filter, three
    slow cycles and longer first-stage auto-zero switches each left the failure in place. No fix
    is known yet, and the row is open in ``signoff/pending``.
+
+Documents
+---------
+
+VREFN without a source impedance
+   The pin tables gave VREF a source impedance of at most 0.1 ohm and VREFN none, though the
+   ladder returns the same code-dependent current through VREFN. A return of a few ohms breaks the
+   INL after calibration. Both pin tables now give VREFN the same 0.1 ohm, which the whole-circuit,
+   step, noise and ladder runs use.
+
+Lowest codes promised as CODE times one LSB
+   Normal operation said that VOUT is CODE times one LSB at every code. The buffer's output stage
+   does not reach VSS into the 20 kohm load, so the lowest codes give about the same output. The
+   statement now covers codes 256 to 4095, the range of the INL figures.

@@ -22,7 +22,7 @@ SystemVerilog sequencer find the trim codes by successive approximation in 128 c
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 125 C |
 | VREF | input | 0.5 V reference, source impedance at most 0.1 ohm |
-| VREFN | input | ladder ground, returned apart from VSS |
+| VREFN | input | ladder ground, returned apart from VSS, source impedance at most 0.1 ohm, as for VREF |
 | IBIAS | input | 10 uA sunk into an nfet diode |
 | CLK | input | 500 kHz |
 | RST_N | input | asynchronous, low holds the sequencer in reset at once; the release is synchronised to CLK and starts calibration |
@@ -70,7 +70,9 @@ Once DONE is high, each rising CLK edge registers CODE and applies it to the leg
 negative trim code. A negative trim leaves its 16-cell on while its bit is off, 16 steps or 8 LSB
 at every code, and the 8 codes taken off give that offset back, so the output follows CODE with no
 offset of the trims' making. With n negative trims (0 to 4), codes 0 to 8n all give the output of
-code 8n, and each MSB transition lies 8n codes above its nominal code. The reset is asserted at
+code 8n, and each MSB transition lies 8n codes above its nominal code. VOUT follows CODE in this way over
+codes 256 to 4095, the range of the INL figures. Below that, the buffer's output stage does not
+reach VSS into the 20 kohm load, and the lowest codes give about the same output. The reset is asserted at
 once and released through a two-flop synchroniser, so a release anywhere in the clock period gives
 the same calibration.
 
