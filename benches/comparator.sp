@@ -1,6 +1,8 @@
 FarSpanRefDac comparator with the buffer and its low-pass in front
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param ltop=42 lbot=42 step=0 jump=0 tfast=4u taz=12u first=9u period=10u decisions=5 blanking=1u
+.param ltop=42 lbot=42 step=0 jump=0 tstart=0.3u tfast=4u taz=12u first=9u period=10u decisions=5
++ blanking=1u
 .param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)}
 
 * gear, because the trapezoidal rule can step the latch across its regeneration
@@ -33,18 +35,19 @@ xfb vout inm gain2 vdd 0 farspan_feedback
 cload vout 0 10p
 rload vout 0 20k
 
-* Logic inputs: fast settling, then auto-zero released at taz with the input blanked for 1 us.
-* Each decision ends with a strobe.
-vfast fasts 0 dc 0 pwl(0 {vdd} {tfast} {vdd} {tfast+10n} 0)
-rfast fasts fast 200
-vaz azs 0 dc {vdd} pulse({vdd} 0 {taz} 10n 10n 1 2)
-raz azs az 200
+* Logic inputs: AZ and FAST dip low and rise again at tstart, fast settling, then auto-zero
+* released at taz with the input blanked for 1 us. Each decision ends with a strobe. Each pin is
+* driven by a stock cell of ordinary drive, as the routed sequencer drives it.
+vfast fasts 0 dc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 {tstart} 0 {tstart+10n} {vdd} {tfast} {vdd} {tfast+10n} 0)
+vaz azs 0 dc {vdd} pwl(0 {vdd} 0.1u {vdd} 0.11u 0 {tstart} 0 {tstart+10n} {vdd} {taz} {vdd} {taz+10n} 0)
 vblank blanks 0 dc 0 pulse(0 {vdd} {taz} 10n 10n {blanking-10n} 1)
-rblank blanks blank 200
 vstrobe strobes 0 dc 0 pulse(0 {vdd} {taz+first} 10n 10n 0.99u {period})
-rstrobe strobes strobe 200
 vcalen calens 0 {vdd}
-rcalen calens calen 200
+xdrive_fast fasts 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+xdrive_az azs 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+xdrive_blank blanks 0 0 vdd vdd blank sky130_fd_sc_hd__buf_2
+xdrive_strobe strobes 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xdrive_calen calens 0 0 vdd vdd calen sky130_fd_sc_hd__buf_2
 
 xcmp vout az fast blank strobe calen dec icmp d1p z1p d1n z1n d2p z2p d2n z2n d3p z3p d3n z3n vdd 0
 + farspan_comparator
@@ -141,6 +144,27 @@ let tazend = taz - 10n
 let theld = tjudge + 100n
 tran 10n $&theld
 set heldplot = $curplot
+
+* AZ and FAST pins a microsecond before and after their release, after the rise at tstart
+let fasthigh = tfast - 1u
+let fastlow = tfast + 1u
+let azhigh = taz - 1u
+let azlow = taz + 1u
+meas tran fast_on find v(fast) at=$&fasthigh
+meas tran fast_off find v(fast) at=$&fastlow
+meas tran az_on find v(az) at=$&azhigh
+meas tran az_off find v(az) at=$&azlow
+let controlhigh = fast_on / supply
+let controllow = fast_off / supply
+if az_on / supply < controlhigh
+  let controlhigh = az_on / supply
+end
+if az_off / supply > controllow
+  let controllow = az_off / supply
+end
+echo "control_high_frac = $&controlhigh"
+echo "control_low_frac = $&controllow"
+
 foreach node 1p 1n 2p 2n 3p 3n
   meas tran az{$node} find v(xcmp.g{$node}) at=$&tazend
   meas tran judge{$node} find v(xcmp.g{$node}) at=$&tjudge
@@ -314,14 +338,17 @@ echo "note: the noise figures are .noise estimates, the transient runs are noise
 * sometimes lost the time step at a strobe at ss_cold.
 * Static error at the four auto-zero levels of the calibration (vout 62.5, 125, 250 and 500 mV),
 * each entered from the previous bit's judge level, with the input held at each decision; then the
-* lag of decision 5 after trial steps of 4, 2, 1 and 0.5 LSB in one direction. The latch gain
-* ahead makes its own offset negligible, so the zero of the latch input is the threshold; two
-* steps bracket it and a secant step refines it.
+* lag of decision 5 after trial steps of 4, 2, 1 and 0.5 LSB in one direction, and the memory of
+* decision 2 after a first trial 4 LSB above (bit 8) or below (bit 11) the held level, which the
+* search's 4 LSB step takes back across the threshold. The latch gain ahead makes its own offset
+* negligible, so the zero of the latch input is the threshold; two steps bracket it and a secant
+* step refines it.
 save vout d3n d3p dec strobe xcmp.vf xcmp.vfd
 setplot const
 let worst = 0
+let memoryworst = 0
 let failed = 0
-let levels = 5
+let levels = 7
 let level = 0
 while level < levels
   setplot const
@@ -359,6 +386,18 @@ while level < levels
     alterparam p3 = -0.3662m
     alterparam p4 = -0.1221m
   end
+  if level = 5
+    alterparam ltop = 336
+    alterparam lbot = 22.4
+    alterparam jump = 0
+    alterparam p1 = 0.97656m
+  end
+  if level = 6
+    alterparam ltop = 42
+    alterparam lbot = 42
+    alterparam jump = 250m
+    alterparam p1 = -0.97656m
+  end
   let trial = 0
   let s0 = 0
   let s1 = 0.1*lsb
@@ -367,6 +406,9 @@ while level < levels
   let judged0 = vector(decisions + 1)
   let judged1 = vector(decisions + 1)
   let probe = decisions - 1
+  if level > 4
+    let probe = 1
+  end
   while trial < 3
     if trial = 0
       let stepnow = s0
@@ -375,7 +417,7 @@ while level < levels
     end
     alterparam step = $&stepnow
     reset
-    let tstop = taz + first + (decisions - 1)*period
+    let tstop = taz + first + probe*period
     tran 10n $&tstop 0 5n
     set tranplot = $curplot
     let tend = time[length(time) - 1]
@@ -396,7 +438,7 @@ while level < levels
     meas tran before find v(vout) at=$&tsettled
     setplot const
     let d = 0
-    while d < decisions
+    while d <= probe
       let tjudge = taz + first + d*period - 10n
       setplot $tranplot
       let judgedwave = v(d3n) - v(d3p)
@@ -429,15 +471,21 @@ while level < levels
     let trial = trial + 1
   end
   let d = 0
-  if level = 4
+  if level >= 4
     let d = probe
   end
-  while d < decisions
+  while d <= probe
     let threshold = moved1[d] - judged1[d]*(moved1[d] - moved0[d])/(judged1[d] - judged0[d])
     let offset = threshold/lsb
     echo "offset_level{$&level}_decision$&d = $&offset"
-    if abs(offset) > abs(worst)
-      let worst = offset
+    if level > 4
+      if abs(offset) > abs(memoryworst)
+        let memoryworst = offset
+      end
+    else
+      if abs(offset) > abs(worst)
+        let worst = offset
+      end
     end
     let d = d + 1
   end
@@ -446,8 +494,9 @@ end
 * a transient that stops early leaves its measures at old values, so no figure is printed then
 if failed = 0
   echo "offset_lsb = $&worst"
+  echo "memory_lsb = $&memoryworst"
 else
-  echo "offset_lsb not measured: a transient stopped early"
+  echo "offset_lsb and memory_lsb not measured: a transient stopped early"
 end
 
 * decision time at a quarter lsb of overdrive, from dec low and the start of the strobe edge

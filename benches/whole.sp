@@ -1,23 +1,71 @@
 FarSpanRefDac whole circuit, calibration then sampled codes
 .include ../spice/farspan_core.spice
 .include whole_circuit.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * logic threshold for the measures
 .csparam half_supply={vdd / 2}
+.csparam supply={vdd}
 
 * sequencer through d_cosim
 abridge_in [dec span rst_n clki] [d_dec d_span d_rst_n d_clk] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
 asequencer [d_dec d_span d_rst_n d_clk] [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_16 d_t11_8 d_t11_4 d_t11_2 d_t11_1 d_t10_h d_t10_16 d_t10_8 d_t10_4 d_t10_2 d_t10_1 d_t9_h d_t9_16 d_t9_8 d_t9_4 d_t9_2 d_t9_1 d_t8_h d_t8_16 d_t8_8 d_t8_4 d_t8_2 d_t8_1 d_span_drive d_bt d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/whole.vvp"]
-abridge_out [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_16 d_t11_8 d_t11_4 d_t11_2 d_t11_1 d_t10_h d_t10_16 d_t10_8 d_t10_4 d_t10_2 d_t10_1 d_t9_h d_t9_16 d_t9_8 d_t9_4 d_t9_2 d_t9_1 d_t8_h d_t8_16 d_t8_8 d_t8_4 d_t8_2 d_t8_1 d_span_drive d_bt d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] [done calen gain2 strobe az fast blank t11_h t11_16 t11_8 t11_4 t11_2 t11_1 t10_h t10_16 t10_8 t10_4 t10_2 t10_1 t9_h t9_16 t9_8 t9_4 t9_2 t9_1 t8_h t8_16 t8_8 t8_4 t8_2 t8_1 span_ideal bt b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] logic_out
+abridge_out [d_done d_calen d_gain2 d_strobe d_az d_fast d_blank d_t11_h d_t11_16 d_t11_8 d_t11_4 d_t11_2 d_t11_1 d_t10_h d_t10_16 d_t10_8 d_t10_4 d_t10_2 d_t10_1 d_t9_h d_t9_16 d_t9_8 d_t9_4 d_t9_2 d_t9_1 d_t8_h d_t8_16 d_t8_8 d_t8_4 d_t8_2 d_t8_1 d_span_drive d_bt d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] [done calen_logic gain2_logic strobe_logic az_logic fast_logic blank_logic t11_h_logic t11_16_logic t11_8_logic t11_4_logic t11_2_logic t11_1_logic t10_h_logic t10_16_logic t10_8_logic t10_4_logic t10_2_logic t10_1_logic t9_h_logic t9_16_logic t9_8_logic t9_4_logic t9_2_logic t9_1_logic t8_h_logic t8_16_logic t8_8_logic t8_4_logic t8_2_logic t8_1_logic span_ideal bt_logic b11_logic b10_logic b9_logic b8_logic b7_logic b6_logic b5_logic b4_logic b3_logic b2_logic b1_logic b0_logic] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
+
+* Every sequencer output that enters the core does so through a stock cell of ordinary drive,
+* as the routed logic would drive it.
+xdrive_calen calen_logic 0 0 vdd vdd calen sky130_fd_sc_hd__buf_2
+xdrive_gain2 gain2_logic 0 0 vdd vdd gain2 sky130_fd_sc_hd__buf_2
+xdrive_strobe strobe_logic 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xdrive_az az_logic 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
+xdrive_fast fast_logic 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+xdrive_blank blank_logic 0 0 vdd vdd blank sky130_fd_sc_hd__buf_2
+xdrive_t11_h t11_h_logic 0 0 vdd vdd t11_h sky130_fd_sc_hd__buf_2
+xdrive_t11_16 t11_16_logic 0 0 vdd vdd t11_16 sky130_fd_sc_hd__buf_2
+xdrive_t11_8 t11_8_logic 0 0 vdd vdd t11_8 sky130_fd_sc_hd__buf_2
+xdrive_t11_4 t11_4_logic 0 0 vdd vdd t11_4 sky130_fd_sc_hd__buf_2
+xdrive_t11_2 t11_2_logic 0 0 vdd vdd t11_2 sky130_fd_sc_hd__buf_2
+xdrive_t11_1 t11_1_logic 0 0 vdd vdd t11_1 sky130_fd_sc_hd__buf_2
+xdrive_t10_h t10_h_logic 0 0 vdd vdd t10_h sky130_fd_sc_hd__buf_2
+xdrive_t10_16 t10_16_logic 0 0 vdd vdd t10_16 sky130_fd_sc_hd__buf_2
+xdrive_t10_8 t10_8_logic 0 0 vdd vdd t10_8 sky130_fd_sc_hd__buf_2
+xdrive_t10_4 t10_4_logic 0 0 vdd vdd t10_4 sky130_fd_sc_hd__buf_2
+xdrive_t10_2 t10_2_logic 0 0 vdd vdd t10_2 sky130_fd_sc_hd__buf_2
+xdrive_t10_1 t10_1_logic 0 0 vdd vdd t10_1 sky130_fd_sc_hd__buf_2
+xdrive_t9_h t9_h_logic 0 0 vdd vdd t9_h sky130_fd_sc_hd__buf_2
+xdrive_t9_16 t9_16_logic 0 0 vdd vdd t9_16 sky130_fd_sc_hd__buf_2
+xdrive_t9_8 t9_8_logic 0 0 vdd vdd t9_8 sky130_fd_sc_hd__buf_2
+xdrive_t9_4 t9_4_logic 0 0 vdd vdd t9_4 sky130_fd_sc_hd__buf_2
+xdrive_t9_2 t9_2_logic 0 0 vdd vdd t9_2 sky130_fd_sc_hd__buf_2
+xdrive_t9_1 t9_1_logic 0 0 vdd vdd t9_1 sky130_fd_sc_hd__buf_2
+xdrive_t8_h t8_h_logic 0 0 vdd vdd t8_h sky130_fd_sc_hd__buf_2
+xdrive_t8_16 t8_16_logic 0 0 vdd vdd t8_16 sky130_fd_sc_hd__buf_2
+xdrive_t8_8 t8_8_logic 0 0 vdd vdd t8_8 sky130_fd_sc_hd__buf_2
+xdrive_t8_4 t8_4_logic 0 0 vdd vdd t8_4 sky130_fd_sc_hd__buf_2
+xdrive_t8_2 t8_2_logic 0 0 vdd vdd t8_2 sky130_fd_sc_hd__buf_2
+xdrive_t8_1 t8_1_logic 0 0 vdd vdd t8_1 sky130_fd_sc_hd__buf_2
+xdrive_bt bt_logic 0 0 vdd vdd bt sky130_fd_sc_hd__buf_2
+xdrive_b11 b11_logic 0 0 vdd vdd b11 sky130_fd_sc_hd__buf_2
+xdrive_b10 b10_logic 0 0 vdd vdd b10 sky130_fd_sc_hd__buf_2
+xdrive_b9 b9_logic 0 0 vdd vdd b9 sky130_fd_sc_hd__buf_2
+xdrive_b8 b8_logic 0 0 vdd vdd b8 sky130_fd_sc_hd__buf_2
+xdrive_b7 b7_logic 0 0 vdd vdd b7 sky130_fd_sc_hd__buf_2
+xdrive_b6 b6_logic 0 0 vdd vdd b6 sky130_fd_sc_hd__buf_2
+xdrive_b5 b5_logic 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+xdrive_b4 b4_logic 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+xdrive_b3 b3_logic 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xdrive_b2 b2_logic 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xdrive_b1 b1_logic 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xdrive_b0 b0_logic 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 .control
 * ngspice drops trtol to 1 once XSPICE devices are present, which is several times slower.
 * The looser truncation and relative tolerances and KLU more than halve the run time.
 set xtrtol=30
-save v(vout) v(done) i(vdd) v(calen) v(az) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
+save v(vout) v(done) i(vdd) v(calen) v(az) v(az_logic) v(fast) v(b8) v(b9) v(b10) v(b11) v(t8_1) v(t8_2) v(t8_4) v(t8_8) v(t8_16) v(t9_1) v(t9_2) v(t9_4) v(t9_8) v(t9_16) v(t10_1) v(t10_2) v(t10_4) v(t10_8) v(t10_16) v(t11_1) v(t11_2) v(t11_4) v(t11_8) v(t11_16)
 * DONE is expected at cycle 128; a later DONE leaves the last codes outside the run, and their
 * measures then fail the run
 let tstop = 3u + 2u * 130 + 2u + 18 * 4u
@@ -29,6 +77,28 @@ wrdata calibration_wave.txt v(vout) v(done) v(calen) v(az) v(b8) v(b9) v(b10) v(
 rusage trantime tranpoints traniter
 meas tran t_done when v(done)=$&half_supply rise=1
 let done_cycles = floor((t_done - 3u) / 2u + 0.5)
+
+* AZ and FAST pins half a cycle into each bit's fast phase, where both are asserted, and half a
+* cycle before it, where both are released
+let pins_high = vector(8)
+let pins_low = vector(8)
+let slot = 0
+foreach edge 1 2 3 4
+  meas tran az_rise when v(az_logic)=$&half_supply rise=$edge
+  let during = az_rise + 0.5u
+  let before = az_rise - 0.5u
+  meas tran az_on find v(az) at=$&during
+  meas tran fast_on find v(fast) at=$&during
+  meas tran az_off find v(az) at=$&before
+  meas tran fast_off find v(fast) at=$&before
+  let pins_high[slot] = az_on / supply
+  let pins_high[slot + 1] = fast_on / supply
+  let pins_low[slot] = az_off / supply
+  let pins_low[slot + 1] = fast_off / supply
+  let slot = slot + 2
+end
+let control_high_frac = vecmin(pins_high)
+let control_low_frac = vecmax(pins_low)
 
 * the value farthest from zero, with its sign
 define signed_worst(x) vecmax(x) * (vecmax(x) ge -vecmin(x)) + vecmin(x) * (vecmax(x) lt -vecmin(x))
@@ -87,6 +157,8 @@ let offset_mv = (levels[0] - 256 * lsb) * 1e3
 let gain_error_pct = (lsb * 4096 / 1.0 - 1) * 100
 let span_ratio = lsb_half / lsb
 echo "done_cycles = $&done_cycles"
+echo "control_high_frac = $&control_high_frac"
+echo "control_low_frac = $&control_low_frac"
 echo "code_shift = $&code_shift"
 echo "inl_pts_lsb = $&inl_pts_lsb"
 echo "dnl_msb_lsb = $&dnl_msb_lsb"

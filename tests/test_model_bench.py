@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from farspan.model_bench import (BenchError, clipped, msb_codes, msb_dnl, parameter_names, read_figures,
-                                 run_model, transfer, trim_probes, trim_switches, write_parameters,
-                                 write_results)
+from farspan.model_bench import (ROOT, BenchError, clipped, deck_text, msb_codes, msb_dnl, parameter_names,
+                                 read_figures, run_model, transfer, trim_probes, trim_switches,
+                                 write_parameters, write_results)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -193,3 +193,18 @@ def test_trim_without_its_switches_fails(tmp_path, text, message):
     netlist.write_text(text)
     with pytest.raises(BenchError, match=message):
         trim_switches(netlist)
+
+
+def test_deck_includes_resolved(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    text = deck_text("benches/whole.sp", "header.spice", "cells.spice")
+    includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
+    assert includes[:2] == ["header.spice", "cells.spice"]
+    assert str(ROOT / "spice/farspan_core.spice") in includes
+    assert "/kits/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in includes
+
+
+def test_deck_include_with_unset_variable_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match=r"\$PDK_ROOT/sky130A.* not set"):
+        deck_text("benches/whole.sp", "header.spice", "cells.spice")

@@ -108,7 +108,9 @@ def operating_point(text, nodes=None):
 def deck_text(deck, header, netlist, includes=None):
     """A deck of benches/ with the corner's header and cells, its own includes made absolute.
 
-    includes maps an include of the deck, as written there, to the file that replaces it.
+    includes maps an include of the deck, as written there, to the file that replaces it. An
+    include may name an environment variable ($PDK_ROOT for the kit's standard cells), which must
+    be set.
     """
     includes = includes or {}
     source = ROOT / deck
@@ -118,8 +120,13 @@ def deck_text(deck, header, netlist, includes=None):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1] in includes:
             line = f".include {includes[words[1]]}"
-        elif len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-            line = f".include {(source.parent / words[1]).resolve()}"
+        elif len(words) == 2 and words[0].lower() == ".include":
+            path = os.path.expandvars(words[1])
+            if "$" in path:
+                raise BenchError(f"{deck}: {words[1]} names an environment variable that is not set")
+            if not Path(path).is_absolute():
+                path = (source.parent / path).resolve()
+            line = f".include {path}"
         lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
 
