@@ -165,6 +165,16 @@ end
 echo "control_high_frac = $&controlhigh"
 echo "control_low_frac = $&controllow"
 
+* edges of the switch gates at the release of FAST and AZ, 10 to 90 %
+let edgelow = 0.1*supply
+let edgehigh = 0.9*supply
+meas tran fast_fall trig v(xcmp.fast_drive) val=$&edgehigh fall=1 targ v(xcmp.fast_drive) val=$&edgelow fall=1
+meas tran fastb_rise trig v(xcmp.fastb) val=$&edgelow rise=1 targ v(xcmp.fastb) val=$&edgehigh rise=1
+meas tran az_fall trig v(xcmp.az_drive) val=$&edgehigh fall=1 targ v(xcmp.az_drive) val=$&edgelow fall=1
+meas tran azb_rise trig v(xcmp.azb) val=$&edgelow rise=1 targ v(xcmp.azb) val=$&edgehigh rise=1
+compose edges values $&fast_fall $&fastb_rise $&az_fall $&azb_rise
+let edgeworst = vecmax(edges)/1n
+echo "switch_edge_ns = $&edgeworst"
 foreach node 1p 1n 2p 2n 3p 3n
   meas tran az{$node} find v(xcmp.g{$node}) at=$&tazend
   meas tran judge{$node} find v(xcmp.g{$node}) at=$&tjudge

@@ -219,6 +219,22 @@ Decision noise at ff_hot, three attempts
    static error at ss_cold reached 0.091 LSB. The row is met at tt and ss_cold and stays open at
    ff_hot with its best figure of 24.38 uV, in a row of its own.
 
+Control pins closed into latches
+   The second inverter of the AZ and FAST buffers drove nets written az and fast, which SPICE
+   reads as the AZ and FAST pins, so each pin was the output of a two-inverter latch that the
+   driving cell had to overpower. The whole bench drove the pins from d_cosim bridges and the
+   comparator bench from ideal sources through 200 ohm, and both won every time. With every
+   sequencer output driven through sky130_fd_sc_hd__buf_2, the whole bench at tt held AZ at 0.142
+   of VDD during auto-zero, the trims ended at +15, 0, -16 and -16 steps, the MSB DNL reached
+   -15.5 LSB and the INL 9.27 LSB, and DONE still rose on cycle 128. The comparator bench showed the
+   same 0.142 of VDD at tt once AZ and FAST rose during the run (they had started high at the
+   operating point and never rose), and at ff_hot its operating point came up with AZ low and the
+   auto-zero loops open. The buffer outputs are now az_drive and fast_drive. The pins then follow
+   buf_2 to the rails at the three corners, the switch gates switch in 1.0 to 1.7 ns, and the whole
+   bench at tt gives trims of 0, an MSB DNL of -0.132 to -0.040 LSB and an INL of 0.101 LSB. These
+   figures come from ``signoff sim`` runs of the whole bench at tt and of the comparator bench at
+   each corner, before and after the change.
+
 Integration
 -----------
 

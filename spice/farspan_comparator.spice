@@ -1,19 +1,20 @@
 .subckt farspan_comparator VIN AZ FAST BLANK STROBE CALEN DEC ICMP
 + D1P Z1P D1N Z1N D2P Z2P D2N Z2N D3P Z3P D3N Z3N VDD VSS
 
-* control inverters
+* Control buffers. Their outputs keep names apart from the ports, because SPICE ignores case and a
+* net named az would be the AZ pin itself, which closes each buffer into a latch.
 xcalb calb CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcalbp calb CALEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcali cal calb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcalip cal calb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xazb azb AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xazbp azb AZ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xazi az azb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazip az azb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xazi az_drive azb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xazip az_drive azb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsb fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfsbp fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfsi fast fastb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsip fast fastb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsi fast_drive fastb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsip fast_drive fastb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstbb stbb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstbbp stbb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstbi stb stbb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch tail and four resets
@@ -45,14 +46,14 @@ xcf vf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157 $ 200 pf, sets th
 xcin vf g1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79 mult=79 $ 100 pf offset store, in series with cf it sets the auto-zero kt/c
 
 * fast settling around rf
-xbfn vs fast vf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbfn vs fast_drive vf VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbfp vs fastb vf VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * dummy side, a copy of the input network from vss, so that common-mode currents into the input
 * capacitors drop the same voltage on both sides
 xsfd VSS sel vsd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrfd vsd vfd VSS sky130_fd_pr__res_high_po w=1.41 l=56
-xbfdn vsd fast vfd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbfdn vsd fast_drive vfd VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbfdp vsd fastb vfd VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcfd vfd VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=157 mult=157
 xcd vfd g1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79 mult=79
@@ -74,9 +75,9 @@ xld1p D1P D1P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=26 mult=26 ad=0.58 
 xld1n D1N D1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=26 mult=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlx1p D1P D1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlx1n D1N D1P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1pn g1p az Z1P VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low resistance into the input capacitor keeps the loop's second pole out
+xa1pn g1p az_drive Z1P VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low resistance into the input capacitor keeps the loop's second pole out
 xa1pp g1p azb Z1P VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xa1nn g1n az Z1N VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa1nn g1n az_drive Z1N VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa1np g1n azb Z1N VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc2p D1N g2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4 $ 5 pf, its kt/c divided by the first gain
 xc2n D1P g2n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
@@ -91,9 +92,9 @@ xm2n D2N g2n s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 xr2p VDD D2P VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
 xr2n VDD D2N VSS sky130_fd_pr__res_high_po w=0.69 l=637
 * long channels against leakage while the level is held for 50 us
-xa2pn g2p az Z2P VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2pn g2p az_drive Z2P VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa2pp g2p azb Z2P VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xa2nn g2n az Z2N VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2nn g2n az_drive Z2N VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa2np g2n azb Z2N VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xc3p D2N g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
 xc3n D2P g3n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -109,9 +110,9 @@ xm3p D3P g3p s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps
 xm3n D3N g3n s3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xr3p VDD D3P VSS sky130_fd_pr__res_high_po w=0.69 l=637 $ 300 k at 2 ua
 xr3n VDD D3N VSS sky130_fd_pr__res_high_po w=0.69 l=637
-xa3pn g3p az Z3P VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3pn g3p az_drive Z3P VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa3pp g3p azb Z3P VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa3nn g3n az Z3N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3nn g3n az_drive Z3N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa3np g3n azb Z3N VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwd3p D3P VSS 5f $ wire estimate
 cwd3n D3N VSS 5f $ wire estimate
