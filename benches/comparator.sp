@@ -2,7 +2,7 @@ FarSpanRefDac comparator with the buffer and its low-pass in front
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param ltop=42 lbot=42 step=0 jump=0 tstart=0.3u tfast=4u taz=12u first=9u period=10u decisions=5
-+ blanking=1u
++ blanking=1u bypass=1u
 .param p1=0 p2=0 p3=0 p4=0 p5=0 kb={(ltop+lbot)/(2*ltop)}
 
 * gear, because the trapezoidal rule can step the latch across its regeneration
@@ -36,9 +36,14 @@ cload vout 0 10p
 rload vout 0 20k
 
 * Logic inputs: AZ and FAST dip low and rise again at tstart, fast settling, then auto-zero
-* released at taz with the input blanked for 1 us. Each decision ends with a strobe. Each pin is
-* driven by a stock cell of ordinary drive, as the routed sequencer drives it.
-vfast fasts 0 dc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 {tstart} 0 {tstart+10n} {vdd} {tfast} {vdd} {tfast+10n} 0)
+* released at taz with the input blanked for 1 us. FAST bypasses the filter resistor in the first
+* microsecond of each later decision, and each decision ends with a strobe. Each pin is driven by
+* a stock cell of ordinary drive, as the routed sequencer drives it.
+vfast fasts 0 dc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0 {tstart} 0 {tstart+10n} {vdd} {tfast} {vdd} {tfast+10n} 0
++ {taz+period} 0 {taz+period+10n} {vdd} {taz+period+bypass} {vdd} {taz+period+bypass+10n} 0
++ {taz+2*period} 0 {taz+2*period+10n} {vdd} {taz+2*period+bypass} {vdd} {taz+2*period+bypass+10n} 0
++ {taz+3*period} 0 {taz+3*period+10n} {vdd} {taz+3*period+bypass} {vdd} {taz+3*period+bypass+10n} 0
++ {taz+4*period} 0 {taz+4*period+10n} {vdd} {taz+4*period+bypass} {vdd} {taz+4*period+bypass+10n} 0)
 vaz azs 0 dc {vdd} pwl(0 {vdd} 0.1u {vdd} 0.11u 0 {tstart} 0 {tstart+10n} {vdd} {taz} {vdd} {taz+10n} 0)
 vblank blanks 0 dc 0 pulse(0 {vdd} {taz} 10n 10n {blanking-10n} 1)
 vstrobe strobes 0 dc 0 pulse(0 {vdd} {taz+first} 10n 10n 0.99u {period})
@@ -54,7 +59,7 @@ xcmp vout az fast blank strobe calen dec icmp d1p z1p d1n z1n d2p z2p d2n z2n d3
 cdec dec 0 5f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .csparam supply={vdd}
-.csparam taz={taz} first={first} period={period} decisions={decisions} tfast={tfast}
+.csparam taz={taz} first={first} period={period} decisions={decisions} tfast={tfast} bypass={bypass}
 
 * auto-zero loops broken at the comparator's pins, voltage and current injection
 vz1p d1p z1p dc 0 ac 0
@@ -232,7 +237,17 @@ set voutnoise = $curplot
 ac dec 20 10 1g
 let hlatch = v(d3n, d3p)/v(vout)
 let hpre = v(d3n, d3p)/(v(xcmp.vf) - v(xcmp.vfd))
+let hfilter = mag((v(xcmp.vf) - v(xcmp.vfd))/v(vout))
+meas ac ffilter when hfilter=0.7071 fall=1
 set jac = $curplot
+
+* noise that the filter takes while it is bypassed at the start of a later decision, which then
+* decays with the filter's own time constant until the strobe
+alter vfast dc = $&supply
+noise v(xcmp.vf, xcmp.vfd) vstep dec 20 10 1g
+set bypassint = $curplot
+setplot previous
+alter vfast dc = 0
 op
 foreach node 1p 1n 2p 2n 3p 3n
   let opheld = v(xcmp.g{$node})
@@ -304,6 +319,11 @@ let fastmemory = {$fastint}.onoise_total*exp(-(taz - tfast)/tauaz)/1u
 let tauazus = tauaz/1u
 echo "tau_az_us = $&tauazus"
 echo "fast_memory_uv = $&fastmemory"
+let taujudge = 1/(2*pi*{$jac}.ffilter)
+let bypassmemory = {$bypassint}.onoise_total*exp(-(first - bypass)/taujudge)/1u
+let taujudgeus = taujudge/1u
+echo "tau_judge_us = $&taujudgeus"
+echo "bypass_memory_uv = $&bypassmemory"
 
 * vout density during calibration
 let whiteband = (f ge 100k) and (f le 1meg)
@@ -331,7 +351,7 @@ foreach spacing $delays
   let voutpair = sqrt(abs(band(svout*mag(hj)^2) + band(svout*mag(haz)^2) - voutcross))/1u
   let filterpair = sqrt(abs(band(sfilter*mag(hj)^2) + band(sfilter*mag(haz)^2) - filtercross))/1u
   let preamppair = sqrt(abs(band(spj) + band(spaz) - preampcross))/1u
-  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2 + fastmemory^2)
+  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2 + fastmemory^2 + (decision gt 1)*bypassmemory^2)
   let total = sqrt(voutpair^2 + own^2)
   echo "decision$&decision: spacing $spacing s, vout pair $&voutpair uV, filter pair $&filterpair uV, preamplifier pair $&preamppair uV, own $&own uV, total $&total uV"
   if total > decisionworst

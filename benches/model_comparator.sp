@@ -77,6 +77,8 @@ option sparse
 let lsb = 244.14u
 let taz = 12u
 let tfast = 4u
+let first = 9u
+let bypass = 1u
 set delays = ( 9e-6 19e-6 29e-6 39e-6 49e-6 )
 
 * buffer transfer at gain 2 and gain 1, five ladder levels over codes 256 to 4095
@@ -174,7 +176,17 @@ set voutnoise = $curplot
 ac dec 10 10 1g
 let hlatch = v(d3n, d3p)/v(vout)
 let hpre = v(d3n, d3p)/(v(xcmp.vf) - v(xcmp.vfd))
+let hfilter = mag((v(xcmp.vf) - v(xcmp.vfd))/v(vout))
+meas ac ffilter when hfilter=0.7071 fall=1
 set jac = $curplot
+
+* noise that the filter takes while it is bypassed at the start of a later decision, which then
+* decays with the filter's own time constant until the strobe
+alter vfast dc = $&supply
+noise v(xcmp.vf, xcmp.vfd) vstep dec 10 10 1g
+set bypassint = $curplot
+setplot previous
+alter vfast dc = 0
 op
 foreach node 1p 1n 2p 2n 3p 3n
   let opheld = v(xcmp.g{$node})
@@ -246,6 +258,11 @@ let fastmemory = {$fastint}.onoise_total*exp(-(taz - tfast)/tauaz)/1u
 let tauazus = tauaz/1u
 echo "tau_az_us = $&tauazus"
 echo "fast_memory_uv = $&fastmemory"
+let taujudge = 1/(2*pi*{$jac}.ffilter)
+let bypassmemory = {$bypassint}.onoise_total*exp(-(first - bypass)/taujudge)/1u
+let taujudgeus = taujudge/1u
+echo "tau_judge_us = $&taujudgeus"
+echo "bypass_memory_uv = $&bypassmemory"
 
 * vout density during calibration
 let whiteband = (f ge 100k) and (f le 1meg)
@@ -273,7 +290,7 @@ foreach spacing $delays
   let voutpair = sqrt(abs(band(svout*mag(hj)^2) + band(svout*mag(haz)^2) - voutcross))/1u
   let filterpair = sqrt(abs(band(sfilter*mag(hj)^2) + band(sfilter*mag(haz)^2) - filtercross))/1u
   let preamppair = sqrt(abs(band(spj) + band(spaz) - preampcross))/1u
-  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2 + fastmemory^2)
+  let own = sqrt(filterpair^2 + switchaz^2 + preamppair^2 + fastmemory^2 + (decision gt 1)*bypassmemory^2)
   let total = sqrt(voutpair^2 + own^2)
   echo "decision$&decision: spacing $spacing s, vout pair $&voutpair uV, filter pair $&filterpair uV, preamplifier pair $&preamppair uV, own $&own uV, total $&total uV"
   if total > decisionworst

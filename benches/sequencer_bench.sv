@@ -88,11 +88,20 @@ module sequencer_bench;
   endfunction
 
   // calibration protocol, counted from each reset release
-  int strobes, az_pulses, blanks, leg_errors, gain_errors;
+  int strobes, az_pulses, blanks, fast_pulses, fast_errors, leg_errors, gain_errors;
 
   always @(posedge strobe) strobes++;
   always @(posedge az) az_pulses++;
   always @(posedge blank) blanks++;
+  always @(posedge fast) fast_pulses++;
+
+  // outside the fast phase FAST is a pulse in the first half of a decision's first cycle
+  always @(negedge clk) begin
+    #(PERIOD / 4);
+    if (rst_n && !done && fast && !az) fast_errors++;
+  end
+  always @(posedge strobe) if (fast) fast_errors++;
+  always @(posedge blank) if (fast) fast_errors++;
 
   // while calibrating, the legs hold an auto-zero or a judge code whatever CODE is
   function automatic bit calibration_legs(input logic [11:0] value);
@@ -121,6 +130,8 @@ module sequencer_bench;
     strobes = 0;
     az_pulses = 0;
     blanks = 0;
+    fast_pulses = 0;
+    fast_errors = 0;
     leg_errors = 0;
     gain_errors = 0;
   endtask
@@ -133,9 +144,10 @@ module sequencer_bench;
       #1 cycles++;
     end
     check(cycles == DONE_CYCLE, $sformatf("DONE on cycle %0d, expected %0d", cycles, DONE_CYCLE));
-    check(strobes == 20 && az_pulses == 4 && blanks == 4,
-          $sformatf("%0d strobes, %0d auto-zero phases, %0d blanks, expected 20, 4, 4",
-                    strobes, az_pulses, blanks));
+    check(strobes == 20 && az_pulses == 4 && blanks == 4 && fast_pulses == 20,
+          $sformatf("%0d strobes, %0d auto-zero phases, %0d blanks, %0d FAST pulses, expected 20, 4, 4, 20",
+                    strobes, az_pulses, blanks, fast_pulses));
+    check(fast_errors == 0, $sformatf("FAST high outside its phases on %0d checks", fast_errors));
     check(leg_errors == 0, $sformatf("legs left the calibration codes on %0d cycles", leg_errors));
     check(gain_errors == 0, $sformatf("gain 1 on %0d calibration cycles", gain_errors));
   endtask

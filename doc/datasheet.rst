@@ -138,7 +138,8 @@ output minus the held level is exactly t steps for every trial code.
    * - Each of 5 decisions of bit k
      - 5
      - bit k alone, with the trial code
-     - STROBE in the second half of the last cycle
+     - FAST in the first half cycle of decisions 2 to 5, STROBE in the second half of the last
+       cycle
    * - Four bits, 4 x (2 + 4 + 5 x 5)
      - 124
      -
@@ -149,7 +150,9 @@ output minus the held level is exactly t steps for every trial code.
      -
 
 BLANK opens the comparator's input gate for the first half cycle of each bit's first decision,
-which keeps the glitch of the ladder's step into the judge code out of the filter. While RST_N is
+which keeps the glitch of the ladder's step into the judge code out of the filter. FAST bypasses
+the filter resistor for the first half cycle of decisions 2 to 5, so the filter starts each of them
+from its own trial level instead of carrying part of the previous trial into the strobe. While RST_N is
 low the ladder already holds the auto-zero code of bit 8, so the buffer starts near that level.
 
 A new calibration starts whenever RST_N rises again, and VOUT follows the calibration codes until

@@ -404,3 +404,57 @@ findings and their repairs follow.
        fresh copy of the tree and fails unless it builds every layout that
        ``signoff/farspan.toml`` names.
      - ``tests/test_make.py``.
+
+Review of the comparator controls and the decision timing
+---------------------------------------------------------
+
+Two faults were found in the landed design by runs with the sequencer's outputs driven through
+stock cells (E1) and with the filter's settling after each trial step (E2). The bypass that mends
+E2 changes the calibration sequence, so it was reviewed before it was built, against the
+specification, by a reviewer with no part in it. Its runs of the comparator bench at ss_cold and
+ff_hot, two of them with a schematic trim cell switching at the ladder output, found no serious or
+moderate fault (E3 and E4). They did not cover tt, mismatch, the whole circuit or the routed logic
+with back-annotated timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The AZ and FAST buffers drove nets that SPICE reads as the pins, so a buf_2 held AZ at 0.14 of
+       VDD and calibration failed (MSB DNL -15.5 LSB at tt).
+     - serious
+     - Buffers drive az_drive and fast_drive.
+     - ``control_high``, ``control_low``, ``control_edge`` and their whole-bench rows.
+   * - E2
+     - The input filter kept part of the previous trial at the strobe, 0.38 LSB after a 4 LSB step at
+       ss_cold, so a bit could end one step off.
+     - serious
+     - FAST in the first half cycle of decisions 2 to 5.
+     - ``comparator_memory``; sequencer bench counts FAST pulses.
+   * - E3
+     - FAST also in the first decision, with BLANK open, only adds its release injection: the
+       first decision's static error at 500 mV rose from +0.007 to +0.018 LSB at ss_cold.
+     - minor
+     - FAST is left out of the first decision.
+     - ``comparator_offset`` (first decision at each auto-zero level).
+   * - E4
+     - The noise that the filter takes while bypassed leaves 3.2 uV at ss_cold and 1.5 uV at ff_hot
+       at the strobe, which moves the ff_hot decision noise, already over its limit, from 24.22 to
+       about 24.27 uV.
+     - minor
+     - Accepted and added to the ``.noise`` estimate of decisions 2 to 5. An earlier release would
+       leave VOUT 0.17 LSB from a trim cell's glitch at 0.5 us.
+     - ``decision_noise``, ``decision_noise_ff_hot`` (``bypass_memory_uv``).
+   * - E5
+     - FAST's bypass pulse, like BLANK, decodes the registered state and count with a negedge flop,
+       so the count's 1 to 2 and 3 to 4 edges can glitch it for well under 0.1 ns (a hand estimate,
+       not a run). The comparator's input inverter (about 0.3 ns) filters such a glitch.
+     - minor
+     - None yet. If a timed gate-level run shows the glitch at the pin, FAST's rise is registered.
+     - Not covered by a run.

@@ -235,6 +235,20 @@ Control pins closed into latches
    figures come from ``signoff sim`` runs of the whole bench at tt and of the comparator bench at
    each corner, before and after the change.
 
+Filter memory of the previous trial
+   The trial code changes at the start of each decision, and at the strobe 9 us later the 13 kohm
+   and 200 pF input filter still carried part of the previous trial's step. No decision of the
+   search is redundant, so a residual inside that memory sent the search one step (0.5 LSB) off.
+   The comparator bench's threshold of the second decision after a first trial 4 LSB above or
+   below the held level lay 0.218 LSB behind at tt, 0.376 LSB at ss_cold and 0.112 LSB at ff_hot.
+   FAST now bypasses the filter resistor in the first half cycle of decisions 2 to 5, so that the
+   filter starts each decision from the new trial level. The same thresholds are now within
+   0.001, 0.006 and 0.011 LSB, and the static error within 0.005, 0.016 and 0.010 LSB (0.034, 0.060
+   and 0.017 LSB before, the lag of its last case included). The noise that the filter takes while
+   bypassed and keeps after 8 us adds 2.4, 3.2 and 1.5 uV to the decision noise, which reads 19.8,
+   16.9 and 24.3 uV. These figures come from ``signoff sim`` runs of the comparator bench at each
+   corner, before and after the change.
+
 Integration
 -----------
 

@@ -223,10 +223,11 @@ and the held-node ties. It leaves out:
 - the ladder stand-in of the comparator bench (a res_high_po divider of w = 1.41 um); a source
   behind the ladder's 5 kohm units takes its place.
 
-At tt without mismatch the short deck gives a static error of +0.0001 LSB and a decision noise of
-20.91 uV. The comparator bench gives +0.018 LSB and 20.84 uV. Its static error comes almost
-entirely from the filter's lag after the trial steps (+0.012 LSB) and from the auto-zero level
-not yet settled at 500 mV (+0.006 LSB).
+At tt without mismatch the short deck gives a static error of -0.00002 LSB and a decision noise
+of 19.90 uV, and the comparator bench +0.005 LSB and 19.83 uV (``signoff sim`` of the model and
+comparator benches at tt on the sources of the commit that added the filter bypass in the later
+decisions). The bench's static error comes from its decision transients, which the short deck
+leaves out, and is largest at the first decision after auto-zero at 500 mV.
 
 Agree bench
 -----------
@@ -313,4 +314,5 @@ What the model leaves out
 - Switch on-resistance that depends on the leg's state and the node voltage.
 - The trims' output resistance, and the rail drop of the trim currents.
 - Every dynamic effect: settling, the comparator's filter lag, charge injection at the decisions.
+  The comparator bench holds the filter's lag after a trial step in the row comparator_memory.
 - The reference noise and the ladder's and buffer's noise outside the decision noise.

@@ -45,6 +45,7 @@ module farspan_sequencer (
   logic        judge_last;
   logic        blank_half;
   logic        strobe_half;
+  logic        bypass;
 
   // Reset synchroniser. RST_N asserts every flop at once but is released on the clock, because a
   // release that reached two state flops on either side of an edge would leave no state set.
@@ -122,8 +123,10 @@ module farspan_sequencer (
   assign judge_first = (state == JUDGE) && (count == 3'd0);
   assign judge_last = (state == JUDGE) && phase_end;
 
-  // input blanked in the first half cycle after the ladder's step into the judge code, strobe in
-  // the second half of the last cycle of each decision
+  // Input blanked in the first half cycle after the ladder's step into the judge code, strobe in
+  // the second half of the last cycle of each decision. The filter resistor is bypassed in the
+  // first half cycle of every later decision, so that the filter starts each one from the new
+  // trial level instead of carrying part of the previous trial into the strobe.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       blank_half  <= 1'b0;
@@ -135,6 +138,7 @@ module farspan_sequencer (
   end
 
   assign blank = judge_first & ~blank_half & (trial == 3'd4);
+  assign bypass = judge_first & ~blank_half & (trial != 3'd4);
   assign strobe = strobe_half & judge_last;
 
   // ladder legs
@@ -180,7 +184,7 @@ module farspan_sequencer (
 
   // comparator and span
   assign az    = reference_phase;
-  assign fast  = (state == FAST);
+  assign fast  = (state == FAST) | bypass;
   assign calen = calibrating;
   assign done  = (state == FINISHED);
   assign gain2 = done ? span : 1'b1;

@@ -50,7 +50,7 @@ ladder already holds the auto-zero code of bit 8.
 | Start | 2 | off |
 | Fast settling of each bit (auto-zero code) | 2 | AZ and FAST asserted, filter resistor bypassed |
 | Slow settling | 4 | AZ asserted, filter at its own time constant |
-| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, STROBE in the second half of the last cycle |
+| Each of 5 decisions (judge code, trial code changed at the start) | 5 | AZ released and held, FAST in the first half cycle of decisions 2 to 5, STROBE in the second half of the last cycle |
 | Four bits, 4 x (2 + 4 + 5 x 5) | 124 | |
 | DONE asserted on cycle | 128 | |
 
@@ -62,7 +62,10 @@ steering (the 16-cell injects while the bit is off only for negative codes), who
 difference is the same t steps, so the codes found serve normal operation on both spans.
 
 BLANK opens the comparator's input gate for the first half cycle of a bit's first decision, which
-keeps the glitch of the ladder's step into the judge code out of the filter.
+keeps the glitch of the ladder's step into the judge code out of the filter. FAST bypasses the
+filter resistor for the first half cycle of decisions 2 to 5, so the filter starts each of them
+from its own trial level instead of carrying part of the previous trial into the strobe. The first
+decision starts from the held level and needs no bypass.
 
 ## Normal operation
 
@@ -95,7 +98,10 @@ model's analog part with preset bit errors: errors of both signs, at both ends o
 (-8 and +7.5 LSB) and beyond it (10 LSB), trials that cross zero, 24 uV of decision noise, a reset
 in the middle of calibration, CODE changing during calibration, SPAN toggled after DONE, four
 negative trims with the code applied to the legs, the reset released at eight phases of the clock,
-and SPAN low and toggled during calibration. Each case prints its own result. The reset test
+and SPAN low and toggled during calibration. Each case prints its own result, and each full
+calibration must give 20 strobes, 4 auto-zero phases, 4 blanks and 20 FAST pulses (4 fast phases
+and the bypass at the start of 16 decisions), with FAST low at every strobe and blank and in the
+second half of every cycle outside the fast phase. The reset test
 (`benches/sequencer_reset.sv`) holds every input but the reset at X from power-up, drives DEC from
 a fixed pattern after the release, and counts unknown outputs up to one cycle after DONE. `flow/run.sh` runs the stock
 OpenROAD flow on the sequencer (sky130hd, 500 kHz, slow and fast libraries, 5 % derate early and
