@@ -84,17 +84,17 @@ let pins_high = vector(8)
 let pins_low = vector(8)
 let slot = 0
 foreach edge 1 2 3 4
-  meas tran az_rise when v(az_logic)=$&half_supply rise=$edge
-  let during = az_rise + 0.5u
-  let before = az_rise - 0.5u
-  meas tran az_on find v(az) at=$&during
-  meas tran fast_on find v(fast) at=$&during
-  meas tran az_off find v(az) at=$&before
-  meas tran fast_off find v(fast) at=$&before
-  let pins_high[slot] = az_on / supply
-  let pins_high[slot + 1] = fast_on / supply
-  let pins_low[slot] = az_off / supply
-  let pins_low[slot + 1] = fast_off / supply
+  meas tran az_rise$edge when v(az_logic)=$&half_supply rise=$edge
+  let during = az_rise$edge + 0.5u
+  let before = az_rise$edge - 0.5u
+  meas tran az_on$edge find v(az) at=$&during
+  meas tran fast_on$edge find v(fast) at=$&during
+  meas tran az_off$edge find v(az) at=$&before
+  meas tran fast_off$edge find v(fast) at=$&before
+  let pins_high[slot] = az_on$edge / supply
+  let pins_high[slot + 1] = fast_on$edge / supply
+  let pins_low[slot] = az_off$edge / supply
+  let pins_low[slot + 1] = fast_off$edge / supply
   let slot = slot + 2
 end
 let control_high_frac = vecmin(pins_high)
