@@ -152,8 +152,9 @@ output minus the held level is exactly t steps for every trial code.
 BLANK opens the comparator's input gate for the first half cycle of each bit's first decision,
 which keeps the glitch of the ladder's step into the judge code out of the filter. FAST bypasses
 the filter resistor for the first half cycle of decisions 2 to 5, so the filter starts each of them
-from its own trial level instead of carrying part of the previous trial into the strobe. While RST_N is
-low the ladder already holds the auto-zero code of bit 8, so the buffer starts near that level.
+from its own trial level instead of carrying part of the previous trial into the strobe. While
+RST_N is low the ladder already holds the auto-zero code of bit 8, so the buffer starts near that
+level.
 
 A new calibration starts whenever RST_N rises again, and VOUT follows the calibration codes until
 DONE is high. A change of SPAN moves VOUT by up to half of full scale, which takes longer than a
@@ -169,7 +170,9 @@ The opposite skews are recorded in the Crossings document. Every run feeds VREF 
 largest source impedance that the pin allows, IBIAS from a current source with 10 Mohm and 1 pF in
 parallel, and CLK as a 0 to VDD pulse with 10 ns edges through 200 ohm, and loads VOUT as the pin
 table gives. The whole-circuit, step, noise and ladder runs also return VREFN through 0.1 ohm,
-the largest source impedance that its pin allows. Mismatch samples use fixed seeds.
+the largest source impedance that its pin allows. In the whole-circuit and comparator runs every
+sequencer output that enters the core is driven by a sky130_fd_sc_hd__buf_2, as the routed logic
+drives it. Mismatch samples use fixed seeds.
 
 .. list-table:: Corners
    :header-rows: 1

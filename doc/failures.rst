@@ -424,13 +424,13 @@ MSB DNL of one draw at ff_hot
    output stood +0.43 and +0.58 LSB above the held level and the comparator decided "not above",
    while it judged +0.41 LSB correctly at bit 9. The comparator's earlier 10 kohm filter, three
    slow cycles and longer first-stage auto-zero switches each left the failure in place. The cause
-   lies in the simulation: at the whole bench's reltol of 4e-3 and xtrtol of 30 the StrongARM
-   latch resolved against its own input in 3 of the draw's 20 decisions (62 to 252 mV at its
-   input), and a rerun of the draw with every comparator node saved, each decision taken from the
-   latch input's sign, calibrated it within +0.164 LSB. With the control buffers mended and the filter bypass in the later decisions, the same
-   draw ends at trims of -1, -1, -1 and -3 steps and an MSB DNL of -0.315 to +0.256 LSB, and all six
-   draws meet the row. The whole bench does not yet count the decisions that go against the latch
-   input, so a run at these tolerances can still hide one.
+   lies in the simulation: at the whole bench's reltol of 4e-3 and xtrtol of 30 the StrongARM latch
+   resolved against its own input in 3 of the draw's 20 decisions (62 to 252 mV at its input), and
+   a rerun of the draw with every comparator node saved, each decision taken from the latch input's
+   sign, calibrated it within +0.164 LSB. With the control buffers mended and the filter bypass in
+   the later decisions, the same draw ends at trims of -1, -1, -1 and -3 steps and an MSB DNL of
+   -0.315 to +0.256 LSB, and all six draws meet the row. The whole bench does not yet count the
+   decisions that go against the latch input, so a run at these tolerances can still hide one.
 
 Documents
 ---------

@@ -73,11 +73,11 @@ Once DONE is high, each rising CLK edge registers CODE and applies it to the leg
 negative trim code. A negative trim leaves its 16-cell on while its bit is off, 16 steps or 8 LSB
 at every code, and the 8 codes taken off give that offset back, so the output follows CODE with no
 offset of the trims' making. With n negative trims (0 to 4), codes 0 to 8n all give the output of
-code 8n, and each MSB transition lies 8n codes above its nominal code. VOUT follows CODE in this way over
-codes 256 to 4095, the range of the INL figures. Below that, the buffer's output stage does not
-reach VSS into the 20 kohm load, and the lowest codes give about the same output. The reset is asserted at
-once and released through a two-flop synchroniser, so a release anywhere in the clock period gives
-the same calibration.
+code 8n, and each MSB transition lies 8n codes above its nominal code. VOUT follows CODE in this
+way over codes 256 to 4095, the range of the INL figures. Below that, the buffer's output stage
+does not reach VSS into the 20 kohm load, and the lowest codes give about the same output. The
+reset is asserted at once and released through a two-flop synchroniser, so a release anywhere in
+the clock period gives the same calibration.
 
 ## Model and logic checks
 
@@ -112,24 +112,28 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-21 on commit
-5e8de08 (the `signoff run` of `signoff/ladder.toml`, `signoff/driver.toml`, `signoff/bias.toml`,
+Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-22 on commit f2d23cf
+(the `signoff run` of `signoff/ladder.toml`, `signoff/driver.toml`, `signoff/bias.toml`,
 `signoff/trim.toml` and `signoff/farspan.toml` that it makes), unless a row says otherwise. The
-commits after it change no circuit, layout or logic that a bench simulates. The ladder, trims, bias
-and leg drivers are simulated from their extracted layouts (capacitance only) in every bench that
-contains them; the buffer, feedback network and comparator are schematics, which signoff's table
-calls "schematic" for the whole run. One LSB is 244 uV on the 1.0 V span and 122 uV on the 0.5 V
-span.
+commits after it change documents, the generated datasheet table, the calibration plot and the
+comment of one planted fault, but no circuit, layout, bench or logic. The ladder, trims, bias and
+leg drivers are simulated from their extracted layouts (capacitance only) in every bench that
+contains them. The buffer, feedback network and comparator are schematics, which signoff's table
+calls "schematic" for the whole run. In the whole and comparator benches every sequencer output
+that enters the core is driven by a sky130_fd_sc_hd__buf_2, as the routed logic drives it. One LSB
+is 244 uV on the 1.0 V span and 122 uV on the 0.5 V span.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | INL at the sampled codes, nominal (function_tt) | within 1 LSB | +0.101 LSB | | | transistors, drawn cells extracted | met |
-| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.268, +0.257 | -0.215, -0.402 | -0.635, +0.270 | transistors, drawn cells extracted | met |
-| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | -0.274, -0.250 | -0.183, -0.277 | +0.797, +0.210 | transistors, drawn cells extracted | missed in ff_hot sample 1, pending |
-| INL on the 0.5 V span after a span change, 2 samples (inl_0v5) | within 1 LSB | -0.098, +0.233 | -0.205, -0.410 | -0.422, +0.213 | transistors, drawn cells extracted | met |
-| Offset after calibration, 2 samples (offset_calibrated) | within 3 mV | -0.675, +0.388 mV | -0.684, +0.363 mV | -0.685, +0.348 mV | transistors, drawn cells extracted | met |
+| INL at the sampled codes, 2 mismatch samples (function) | within 1 LSB | -0.181, +0.257 | -0.215, -0.172 | -0.363, +0.303 | transistors, drawn cells extracted | met |
+| DNL at the four MSB transitions, 2 mismatch samples (dnl_msb) | within 0.5 LSB | +0.189, -0.250 | -0.183, +0.212 | -0.315, -0.306 | transistors, drawn cells extracted | met |
+| INL on the 0.5 V span after a span change, 2 samples (inl_0v5) | within 1 LSB | -0.097, +0.232 | -0.205, -0.180 | -0.074, +0.206 | transistors, drawn cells extracted | met |
+| Offset after calibration, 2 samples (offset_calibrated) | within 3 mV | -0.707, +0.388 mV | -0.684, +0.331 mV | -1.030, +0.356 mV | transistors, drawn cells extracted | met |
 | Cycles from reset release to DONE (done) | at most 128 | 128 | 128 | 128 | transistors and RTL | met |
-| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 273.2, 270.1 uA | | | transistors, drawn cells extracted | met |
+| Supply current, calibrated, code 4095 (idd) | at most 400 uA | 273.2, 270.2 uA | | | transistors, drawn cells extracted | met |
+| AZ and FAST pins asserted, whole circuit, 2 samples (control_high_whole) | at least 0.9 VDD | 1.000 | 1.000 | 1.000 | transistors, drawn cells extracted | met |
+| AZ and FAST pins released, whole circuit, 2 samples (control_low_whole) | at most 0.1 VDD | below 1e-8 | below 1e-8 | below 1e-6 | transistors, drawn cells extracted | met |
 | Output noise, 10 Hz to 100 kHz, mid-scale (noise) | at most 50 uV | 12.9 uV | 11.3 uV | 14.5 uV | transistors, drawn cells extracted | met, and the 30 uV stretch |
 | 64-LSB step settling, 1.0 V span (settle_1v0) | at most 3 us | 0.38 us | 0.50 us | 0.30 us | transistors, drawn cells extracted | met |
 | 64-LSB step settling, 0.5 V span (settle_0v5) | at most 3 us | 0.26 us | 0.33 us | 0.20 us | transistors, drawn cells extracted | met |
@@ -139,9 +143,13 @@ span.
 | Buffer phase margin, calibration state (pm_cal) | at least 55 deg | 70.0 deg | 77.8 deg | 64.8 deg | schematic | met |
 | Auto-zero loop phase margin, worst stage (comparator_az_pm) | at least 60 deg | 92.2 deg | 75.7 deg | 93.1 deg | schematic, bias extracted | met |
 | V-to-I loop phase margin (bias_vi_pm) | at least 60 deg | 72.8 deg | 70.7 deg | 72.9 deg | extracted layout | met |
-| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 19.7 uV | 16.5 uV | | schematic, bias extracted | met |
-| Decision noise at ff_hot, `.noise` estimate (decision_noise_ff_hot) | at most 24 uV | | | 24.2 uV | schematic, bias extracted | out of reach after three recorded runs, pending |
-| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.034 LSB | +0.060 LSB | +0.017 LSB | schematic, bias extracted | met |
+| Decision noise, `.noise` estimate (decision_noise) | at most 24 uV | 19.8 uV | 16.9 uV | | schematic, bias extracted | met |
+| Decision noise at ff_hot, `.noise` estimate (decision_noise_ff_hot) | at most 24 uV | | | 24.3 uV | schematic, bias extracted | out of reach after three recorded runs, pending |
+| Comparator static error after auto-zero (comparator_offset) | within 0.08 LSB | +0.005 LSB | +0.016 LSB | +0.010 LSB | schematic, bias extracted | met |
+| Second decision after a 4 LSB trial step (comparator_memory) | within 0.08 LSB | +0.001 LSB | +0.006 LSB | +0.011 LSB | schematic, bias extracted | met |
+| AZ and FAST pins asserted, comparator bench (control_high) | at least 0.9 VDD | 1.000 | 1.000 | 1.000 | schematic, bias extracted | met |
+| AZ and FAST pins released, comparator bench (control_low) | at most 0.1 VDD | below 1e-8 | below 1e-8 | below 1e-6 | schematic, bias extracted | met |
+| Switch gate edges at the release of AZ and FAST (control_edge) | at most 20 ns | 1.12 ns | 1.71 ns | 0.99 ns | schematic, bias extracted | met |
 | VOUT white noise density in calibration (calibration_noise_white) | at most 40 nV/rtHz | 32.5 | 28.4 | 38.2 | transistors, drawn cells extracted | met |
 | VOUT noise density at 1 kHz in calibration (calibration_noise_flicker) | at most 100 nV/rtHz | 85.1 | 75.0 | 90.8 | transistors, drawn cells extracted | met |
 | Switch on-resistance difference (switch_ron_difference) | at most 2 ohm | 0.62 ohm | 1.68 ohm | 1.67 ohm | extracted layout | met |
@@ -156,12 +164,12 @@ span.
 | INL after calibration, 4 draws a corner (inl_model_corners) | within 1 LSB | | -0.342 to +0.138 LSB over both corners | | model | met |
 | MSB transitions within 0.5 LSB with decision noise, 200 draws (dnl_msb_yield) | mean at least 0.99 | 1.000 | | | model | met |
 | The same at ff_hot, 100 draws (dnl_msb_yield_ff_hot) | mean at least 0.99 | | | 0.990 | model | met, at its limit |
-| Model against transistors, MSB DNL, same draw (model_agreement) | at most 0.25 LSB | not measured in this run | | | model and transistors | see below |
+| Model against transistors, MSB DNL, same draw (model_agreement) | at most 0.25 LSB | 0.058, 0.058 LSB | | | model and transistors | met |
 | Sequencer bench failures (sequencer_bench) | 0 | 0 of 11 cases | | | RTL in Icarus | met |
 | Unknown outputs up to DONE plus a cycle (sequencer_reset) | 0 | 0 | | | RTL in Icarus | met |
 | Routing violations of the stock flow (flow_routing) | 0 | 0 | | | sky130hd | met |
-| Setup slack, slow and fast libraries, 5 % derate (flow_setup) | at least 0 | 597.7 ns | | | sky130hd | met |
-| Hold slack, slow and fast libraries, 5 % derate (flow_hold) | at least 0 | 0.137 ns | | | sky130hd | met |
+| Setup slack, slow and fast libraries, 5 % derate (flow_setup) | at least 0 | 597.5 ns | | | sky130hd | met |
+| Hold slack, slow and fast libraries, 5 % derate (flow_hold) | at least 0 | 0.153 ns | | | sky130hd | met |
 
 Each drawn cell's own configuration ended SIGNOFF PASS in the same run, with Magic and KLayout DRC
 clean, LVS matched and both entries of its planted layout fault caught:
@@ -179,66 +187,59 @@ gives each bit's weight error within 0.0016 LSB on bits 0 to 7 and -0.010 to +0.
 to 11 at 27 C and 125 C, and 0.0129 ohm shared inside the cell on each rail at 125 C; the trunk
 estimate in `farspan_core` adds 0.0124 ohm at 125 C. No metal above met1 lies over any unit. The
 extraction is capacitance only, so the benches see the drawn unit lengths without the wire that
-they compensate: the ladder bench's INL before calibration reads 0.150, -0.200 and 0.288 LSB at
+they compensate: the ladder bench's INL before calibration reads 0.144, -0.198 and 0.280 LSB at
 tt, ss_cold and ff_hot against 0.110 and 0.195 LSB in the script's solve without wire at tt and
 125 C.
 
-The trim codes at tt nominal are 0 for every bit, and over the six mismatch samples they run from
-0 to +1 steps on bit 8, 0 to +2 on bit 9, 0 to +5 on bit 10 and 0 to +8 on bit 11, so no code
-shift occurred in this run. Two tt draws run with the same logic before the trim was drawn
-(`signoff sim signoff/farspan.toml whole --corner tt --samples 2`) had two negative trims each, a
-code shift of 16 and offsets of -0.83 and +0.45 mV, where the earlier design showed 3.1 and
-4.4 mV. The ff_hot sample 1 calibrates bits 8 and 10 one step high (+0.64
-and +0.80 LSB at their transitions). The same draw with the comparator's earlier 10 kohm filter
-gave +0.63 to +0.96 LSB on all four bits, with three or four slow cycles alike, and first-stage
-auto-zero switches of L = 0.5 um, which leak less at 125 C, left every decision of the draw
-unchanged. In the calibration waveform the judge output stood +0.43 LSB (bit 8) and +0.58 LSB
-(bit 10) above the held level at the fifth decision and the comparator still decided "not above",
-while at bit 9 it decided +0.41 LSB correctly, so the comparator's error grows late in a bit's
-decisions in this draw. The model's short comparator deck gives at most 0.04 LSB of static error
-at ff_hot over 100 draws and does not show it. The cause is not found yet, and the row is
-listed in `signoff/pending`.
+The trim codes at tt nominal are 0 for every bit. Over the six mismatch samples they run from 0 to
++1 steps on bits 9 and 10 and +1 to +3 on bit 11, with bit 8 at 0, except ff_hot sample 1, which
+ends at -1, -1, -1 and -3 steps. Its four negative trims shift the codes by 32, and its offset after
+calibration is -1.03 mV. That sample missed dnl_msb (+0.797 LSB) in the run of commit 5e8de08, when
+the comparator's AZ and FAST buffers still formed latches with their pins and the filter still
+carried part of each trial into the strobe. The whole bench integrates at a reltol of 4e-3 and an
+xtrtol of 30, at which an earlier run of that sample showed the StrongARM latch resolving against
+its own input. The bench does not count such decisions yet, so a passing draw can still rest on
+one.
 
 The model's 200 draws at tt give an INL before calibration of -1.349 to +1.016 LSB and MSB
 transitions within 0.5 LSB in every draw. At ff_hot one of 100 draws has an MSB transition beyond
-0.5 LSB. A draw took 22 to 28 s of CPU, most of it the trim deck's two operating points of the
-four extracted trims. The agree bench did not run in this CI run: it stopped at a probe path of the
-comparator's resistor, mended in commit d6fea1e. In the clean-clone run of commit b6aabad it gave
-dnl_diff_lsb 0.058 and 0.058 (limit 0.25), with the ladder unit and the comparator resistor equal
-on both sides (10019.6 and 300754 ohm, 10016.6 and 300936 ohm); that run shared the machine with
-a `make crossings`, and the kernel's out-of-memory killer stopped one whole run (about 2 GB each),
-so it ended SIGNOFF FAIL on that run alone.
+0.5 LSB. The 304 draws took 10.6 s of CPU on average (8.1 to 18.4 s), 54 CPU-minutes in all, most
+of it the trim deck's two operating points of the four extracted trims. The agree bench gave
+dnl_diff_lsb 0.058 and 0.058 (limit 0.25) in its two draws, with the ladder unit and the
+comparator resistor equal on both sides (10019.6 and 300754 ohm, 10016.6 and 300936 ohm). The
+model's own search ended at the transistor run's trim codes in the first draw and up to 2 steps
+from them in the second.
 
 A second `make crossings` after the repairs (commit d6fea1e) was stopped before it finished: the
 loop bench gave a chord deviation of at most 0.029 LSB at all eight crossings and the comparator a
 decision noise of 23.7 uV at the ss_hot crossings, while the ladder, trim, bias and step benches
 and the comparator at the ff_hot crossings were not rerun (`doc/crossings.rst`,
-`signoff/pending`).
+`signoff/pending`). The comparator's control buffers and the filter bypass came after that run, so
+none of its comparator figures is current.
 
-Reported without a limit: untrimmed offset -0.675 and +0.388 mV and gain error -0.170 and
--0.084 % in the two tt samples, comparator input noise 13.9, 12.2 and 16.9 uV at tt, ss_cold and
+Reported without a limit: untrimmed offset -0.707 and +0.388 mV and gain error -0.120 and
+-0.084 % in the two tt samples, comparator input noise 14.2, 12.6 and 17.0 uV at tt, ss_cold and
 ff_hot (`.noise` estimates).
 
-The planted faults and what caught them:
+The planted faults and what caught them in this run:
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| `tests/faults/comparator_az_switch_wide.patch` | circuit, seen by the model | inl_model_corners (about 23 LSB of static error, every search at an end of its range) |
-| `tests/faults/buffer_miller_quarter.patch` | circuit | pm_1v0 (39 to 48 deg at the three corners in a loop run outside CI; added after this run) |
-| `tests/faults/trim_cell4_at_cell8_size.patch` | layout, seen by the model | inl_model_corners |
+| `tests/faults/comparator_az_switch_wide.patch` | circuit, seen by the model | inl_model_corners (-11.2 to -12.0 LSB in all eight draws, from 19 to 35 LSB of static error, every search at +15) |
+| `tests/faults/buffer_miller_quarter.patch` | circuit | pm_1v0 (39.0 to 48.0 deg at the three corners) |
+| `tests/faults/trim_cell4_at_cell8_size.patch` | layout, seen by the model | inl_model_corners (-1.189 LSB at ff_hot sample 1) |
 | `tests/faults/trim_half_cell_full_unit.patch` | layout | trim.toml half_steps and LVS |
 | `tests/faults/term_leg_on_next_node.patch` | layout | ladder.toml term_lsb and LVS |
 | `tests/faults/bias_mim_top_plate_open.patch` | layout | bias.toml vi_pm and LVS |
 | `tests/faults/driver_delay_short_channel.patch` | layout | driver.toml dead_time and LVS |
-| `tests/faults/sequencer_own_bit_twos_complement.patch` | logic | sequencer_bench |
+| `tests/faults/sequencer_own_bit_twos_complement.patch` | logic | sequencer_bench (10 failures) |
 
-Times: `bash .ci/run` on a clean clone with eight cores took 64 min 13 s (3853 s) on commit
-5e8de08, 3314 s of it the specification's rows of `signoff/farspan.toml`, far over the 20 minute
-aim. Against the run before the trim was drawn (18 to 22 minutes), each whole run grew from about
-5 to 8 minutes (479 s of CPU at tt beside other jobs), because the four extracted trims add about
-1,500 devices, and each model draw from about 10 to 25 s, while the new yield row adds 100 draws
-at ff_hot and the trim bench runs each node at two voltages. One whole run at tt took 8 min 1 s
-beside other jobs.
+Times: `bash .ci/run` on a clean clone with an empty HOME and eight cores took 29 min 26 s of wall
+time and 199.9 CPU-minutes (11,362 s user and 630 s system, `/usr/bin/time`) on commit f2d23cf on
+an otherwise idle machine, 1,496 s of it the specification's rows of `signoff/farspan.toml`. The
+wall time is within the 30 minute aim, and the CPU time is 20 minutes over the budget of 180
+CPU-minutes. A whole run takes about 5 minutes of CPU, and the 9 whole and agree runs, the 304 model
+draws and the block benches make up most of it.
 
 ## Sign-off
 
