@@ -159,14 +159,10 @@ meas tran fast_on find v(fast) at=$&fasthigh
 meas tran fast_off find v(fast) at=$&fastlow
 meas tran az_on find v(az) at=$&azhigh
 meas tran az_off find v(az) at=$&azlow
-let controlhigh = fast_on / supply
-let controllow = fast_off / supply
-if az_on / supply < controlhigh
-  let controlhigh = az_on / supply
-end
-if az_off / supply > controllow
-  let controllow = az_off / supply
-end
+compose pinshigh values $&fast_on $&az_on
+compose pinslow values $&fast_off $&az_off
+let controlhigh = vecmin(pinshigh) / supply
+let controllow = vecmax(pinslow) / supply
 echo "control_high_frac = $&controlhigh"
 echo "control_low_frac = $&controllow"
 

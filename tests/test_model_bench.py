@@ -195,7 +195,7 @@ def test_trim_without_its_switches_fails(tmp_path, text, message):
         trim_switches(netlist)
 
 
-def test_deck_includes_resolved(tmp_path, monkeypatch):
+def test_deck_includes_resolved(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kits")
     text = deck_text("benches/whole.sp", "header.spice", "cells.spice")
     includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]

@@ -117,6 +117,7 @@ def deck_text(deck, header, netlist, includes=None):
     title, body = source.read_text().split("\n", 1)
     lines = []
     for line in body.splitlines():
+        line = line.replace("$ROOT", str(ROOT))
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1] in includes:
             line = f".include {includes[words[1]]}"
@@ -127,7 +128,7 @@ def deck_text(deck, header, netlist, includes=None):
             if not Path(path).is_absolute():
                 path = (source.parent / path).resolve()
             line = f".include {path}"
-        lines.append(line.replace("$ROOT", str(ROOT)))
+        lines.append(line)
     return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
 
 
