@@ -418,6 +418,13 @@ Drawn bias and driver
    because VDD was not saved for its threshold.
 
 
+Agree bench stopped at a repeated figure name
+   The first agree run after the control-pin measures went into the whole bench stopped with
+   ``az_rise printed twice with different values``: the bench measured the AZ rise of each bit
+   under one name in a loop, and the agree bench's log reader refuses a name with two values.
+   Each measure now carries its bit's number (az_rise1 to az_rise4), and the same draw then gave
+   dnl_diff_lsb 0.060 at tt without mismatch.
+
 MSB DNL of one draw at ff_hot
    In the clean-clone run of commit 5e8de08 the ff_hot sample 1 ended bits 8 and 10 one trim step
    high (+0.64 and +0.80 LSB at their transitions). At the fifth decision of those bits the judge
