@@ -116,12 +116,14 @@ Every figure below comes from the clean-clone run of `bash .ci/run` on 2026-12-2
 (the `signoff run` of `signoff/ladder.toml`, `signoff/driver.toml`, `signoff/bias.toml`,
 `signoff/trim.toml` and `signoff/farspan.toml` that it makes), unless a row says otherwise. The
 commits after it change documents, the generated datasheet table, the calibration plot and the
-comment of one planted fault, but no circuit, layout, bench or logic. The ladder, trims, bias and
-leg drivers are simulated from their extracted layouts (capacitance only) in every bench that
-contains them. The buffer, feedback network and comparator are schematics, which signoff's table
-calls "schematic" for the whole run. In the whole and comparator benches every sequencer output
-that enters the core is driven by a sky130_fd_sc_hd__buf_2, as the routed logic drives it. One LSB
-is 244 uV on the 1.0 V span and 122 uV on the 0.5 V span.
+comment of one planted fault, and commit 1bf6cd4 changes how the comparator bench takes the
+extremes of its control-pin figures and the order in which the model and agree benches resolve an
+include, but no circuit, layout or logic. The ladder, trims, bias and leg drivers are simulated
+from their extracted layouts (capacitance only) in every bench that contains them. The buffer,
+feedback network and comparator are schematics, which signoff's table calls "schematic" for the
+whole run. In the whole and comparator benches every sequencer output that enters the core is
+driven by a sky130_fd_sc_hd__buf_2, as the routed logic drives it. One LSB is 244 uV on the 1.0 V
+span and 122 uV on the 0.5 V span.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
