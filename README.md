@@ -239,14 +239,15 @@ The planted faults and what caught them in this run:
 Times: `bash .ci/run` on a clean clone with an empty HOME and eight cores took 29 min 26 s of wall
 time and 199.9 CPU-minutes (11,362 s user and 630 s system, `/usr/bin/time`) on commit f2d23cf on
 an otherwise idle machine, 1,496 s of it the specification's rows of `signoff/farspan.toml`. A
-second clean-clone run on commit 7a634c9, whose only bench change gives the same figures to the
-printed digit, took 31 min 47 s of wall time and 212.6 CPU-minutes (12,089 s user and 668 s system)
-and ended the same way. The wall time lies at the 30 minute aim, within it in one run and over it
-in the other, and the CPU time is 20 to 33 minutes over the budget of 180 CPU-minutes, so both are
-listed in `signoff/pending`. One whole run at ss_cold (`signoff sim signoff/farspan.toml whole
---corner ss_cold --samples 0` on the sources of commit d2fefbd, alone on the machine) took 5 min 5
-s of wall time and 5 min 5 s of CPU (300 s user, 5 s system). The 9 whole and agree runs, the 304
-model draws (54 CPU-minutes) and the block benches make up most of CI's CPU time.
+second clean-clone run on commit 7a634c9, whose only bench change leaves every figure the same but
+for the last printed digit of control_low at ff_hot, took 31 min 47 s of wall time and 212.6
+CPU-minutes (12,089 s user and 668 s system) and ended the same way. The wall time lies at the 30
+minute aim, within it in one run and over it in the other, and the CPU time is 20 to 33 minutes
+over the budget of 180 CPU-minutes, so both are listed in `signoff/pending`. One whole run at
+ss_cold (`signoff sim signoff/farspan.toml whole --corner ss_cold --samples 0` on the sources of
+commit d2fefbd, alone on the machine) took 5 min 5 s of wall time and 5 min 5 s of CPU (300 s user,
+5 s system). The 9 whole and agree runs, the 304 model draws (54 CPU-minutes) and the block benches
+make up most of CI's CPU time.
 
 ## Sign-off
 
